@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# Makefile    BRASA build, tests and sign-off
+# ----------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD     := build
+CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
+NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlist
+all: netlist cosim
+
+# ----------------------------------------------------------------------
+# Leaf-cell netlists
+# ----------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+cells/brasa_cdac_array.sch: scripts/make_cdac_array.py
+	python3 $< > $@
+
+cells/brasa_comparator.sch: scripts/make_comparator.py
+	python3 $< > $@
+
+# xschem needs a .xschem folder in HOME, and runs started together can
+# fail without it.
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# ----------------------------------------------------------------------
+# Controller for the transistor benches
+# ----------------------------------------------------------------------
+
+COSIM_SOURCES := rtl/brasa_sar.sv cosim/brasa_sar_cosim.sv \
+                 benches/logic/brasa_tester.sv benches/logic/brasa_bench.sv
+
+cosim: $(BUILD)/cosim/brasa_bench.vvp
+
+$(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(COSIM_SOURCES)
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: cosim test logic-test conversion signoff
+test: logic-test
+	python3 -m pytest -q tests
+
+logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/brasa_sar_tb.vvp $^
+	vvp -n $(BUILD)/logic/brasa_sar_tb.vvp | tee $(BUILD)/logic/brasa_sar_tb.log
+	grep -q "logic failures = 0" $(BUILD)/logic/brasa_sar_tb.log
+
+# One converter at typical, six conversions, and their codes.
+conversion: netlist cosim
+	signoff sim signoff/brasa.toml power --corner tt
+	cat $(BUILD)/signoff/*sim.power/spec/power/tt/conversions.log
+
+signoff: netlist cosim
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done

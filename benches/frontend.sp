@@ -1,0 +1,271 @@
+BRASA front end, bootstrap gate drive and oxide stress
+* ----------------------------------------------------------------------
+* frontend.sp    Bootstrap gate drive and oxide stress
+* ----------------------------------------------------------------------
+
+.include ../spice/brasa_cdac.spice
+
+* Gear integration and a tight tolerance, because trapezoidal ringing and
+* loose steps put false overshoots of several mV on the rails.
+.options method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------
+* Tracks 0 to 5 are consecutive conversions. Track 6 follows a reset
+* that holds TRACK low for 1 ms.
+
+.param period = {1 / 1.4e6}
+.param cycle  = {14 * period}
+.param window = {2 * period}
+.param half   = {period / 2}
+.param edge   = 2n
+.param t0     = 2u
+.param t1     = {t0 + cycle}
+.param t2     = {t0 + 2 * cycle}
+.param t3     = {t0 + 3 * cycle}
+.param t4     = {t0 + 4 * cycle}
+.param t5     = {t0 + 5 * cycle}
+.param t6     = {t5 + 1m}
+.param tstop  = {t6 + window + 1u}
+
+* ----------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------
+
+vsupply     vdd_source  0           {vdd}
+rsupply     vdd_source  vdd         1
+vreference  vref_source 0           {vref}
+rreference  vref_source vref        500
+
+* ----------------------------------------------------------------------
+* Phase strobes, behind 1 kOhm and a kit buffer
+* ----------------------------------------------------------------------
+
+vtrack      track_source 0 pwl(
++ 0 0
++ t0 0 {t0 + edge} {vdd} {t0 + window} {vdd} {t0 + window + edge} 0
++ t1 0 {t1 + edge} {vdd} {t1 + window} {vdd} {t1 + window + edge} 0
++ t2 0 {t2 + edge} {vdd} {t2 + window} {vdd} {t2 + window + edge} 0
++ t3 0 {t3 + edge} {vdd} {t3 + window} {vdd} {t3 + window + edge} 0
++ t4 0 {t4 + edge} {vdd} {t4 + window} {vdd} {t4 + window + edge} 0
++ t5 0 {t5 + edge} {vdd} {t5 + window} {vdd} {t5 + window + edge} 0
++ t6 0 {t6 + edge} {vdd} {t6 + window} {vdd} {t6 + window + edge} 0)
+rtrack      track_source track_in   1k
+xtrack      track_in 0 0 vdd vdd    track     sky130_fd_sc_hd__buf_2
+
+* EQ is high in the second half of the cycle before each track.
+vequalize   equalize_source 0 pwl(
++ 0 0
++ {t0 - half} 0 {t0 - half + edge} {vdd} {t0 - edge} {vdd} t0 0
++ {t1 - half} 0 {t1 - half + edge} {vdd} {t1 - edge} {vdd} t1 0
++ {t2 - half} 0 {t2 - half + edge} {vdd} {t2 - edge} {vdd} t2 0
++ {t3 - half} 0 {t3 - half + edge} {vdd} {t3 - edge} {vdd} t3 0
++ {t4 - half} 0 {t4 - half + edge} {vdd} {t4 - edge} {vdd} t4 0
++ {t5 - half} 0 {t5 - half + edge} {vdd} {t5 - edge} {vdd} t5 0
++ {t6 - half} 0 {t6 - half + edge} {vdd} {t6 - edge} {vdd} t6 0)
+requalize   equalize_source equalize_in 1k
+xequalize   equalize_in 0 0 vdd vdd equalize  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------
+* VINP alternates 1.2, 0, 1.2, 0 V, ramps up through track 4 and down
+* through track 5, and is 1.2 V for track 6. VINN is its mirror. Steps
+* fall in the hold phase, half a conversion before the next track.
+
+.param ramp = {window - 50n}
+
+vinput_p    inp_source 0 pwl(
++ 0 1.2
++ {t1 - 5u} 1.2 {t1 - 5u + 10n} 0
++ {t2 - 5u} 0   {t2 - 5u + 10n} 1.2
++ {t3 - 5u} 1.2 {t3 - 5u + 10n} 0
++ t4 0 {t4 + ramp} 1.2
++ t5 1.2 {t5 + ramp} 0
++ {t6 - 5u} 0   {t6 - 5u + 10n} 1.2)
+vinput_n    inn_source 0 pwl(
++ 0 0
++ {t1 - 5u} 0   {t1 - 5u + 10n} 1.2
++ {t2 - 5u} 1.2 {t2 - 5u + 10n} 0
++ {t3 - 5u} 0   {t3 - 5u + 10n} 1.2
++ t4 1.2 {t4 + ramp} 0
++ t5 0 {t5 + ramp} 1.2
++ {t6 - 5u} 1.2 {t6 - 5u + 10n} 0)
+
+* The soft front end sees 5 kOhm, the stiff one a near-ideal source.
+rsoft_p     inp_source  soft_vinp   5k
+rsoft_n     inn_source  soft_vinn   5k
+rstiff_p    inp_source  stiff_vinp  10
+rstiff_n    inn_source  stiff_vinn  10
+
+* ----------------------------------------------------------------------
+* Front ends and their arrays
+* ----------------------------------------------------------------------
+* Every driver input sits in its reset state, so each top plate holds
+* its sample until EQ.
+
+vlow        low_source  0           0
+rlow        low_source  low_in      1k
+xlow        low_in  0 0 vdd vdd     low       sky130_fd_sc_hd__buf_2
+vhigh       high_source 0           {vdd}
+rhigh       high_source high_in     1k
+xhigh       high_in 0 0 vdd vdd     high      sky130_fd_sc_hd__buf_2
+
+xsoft   vdd 0 soft_vinp soft_vinn soft_topp soft_topn track equalize
++       brasa_frontend
+xstiff  vdd 0 stiff_vinp stiff_vinn stiff_topp stiff_topn track equalize
++       brasa_frontend
+
+xsoft_array_p   soft_topp vref 0
++       low high low high low high low high low high low high low high low high high
++       brasa_cdac
+xsoft_array_n   soft_topn vref 0
++       low high low high low high low high low high low high low high low high high
++       brasa_cdac
+xstiff_array_p  stiff_topp vref 0
++       low high low high low high low high low high low high low high low high high
++       brasa_cdac
+xstiff_array_n  stiff_topn vref 0
++       low high low high low high low high low high low high low high low high high
++       brasa_cdac
+
+* ----------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------
+
+.csparam supply = {vdd}
+.csparam window = {window}
+.csparam t0 = {t0}
+.csparam t1 = {t1}
+.csparam t2 = {t2}
+.csparam t3 = {t3}
+.csparam t4 = {t4}
+.csparam t5 = {t5}
+.csparam t6 = {t6}
+
+.control
+set num_threads=1
+
+foreach inst soft stiff
+  save v({$inst}_vinp) v({$inst}_vinn) v({$inst}_topp) v({$inst}_topn)
+  save v(x{$inst}.base_n) v(x{$inst}.base_p) v(x{$inst}.base_stack_n)
+  save v(x{$inst}.base_stack_p) v(x{$inst}.boost_n) v(x{$inst}.boost_p)
+  save v(x{$inst}.charge_gate_n) v(x{$inst}.charge_gate_p)
+  save v(x{$inst}.gate_n) v(x{$inst}.gate_p) v(x{$inst}.gate_stack_n)
+  save v(x{$inst}.gate_stack_p) v(x{$inst}.hold) v(x{$inst}.lift_n)
+  save v(x{$inst}.lift_p) v(x{$inst}.pass_gate_n) v(x{$inst}.pass_gate_p)
+  save v(x{$inst}.switch_n) v(x{$inst}.switch_p) v(x{$inst}.delay_in)
+  save v(x{$inst}.delay_out) v(x{$inst}.track_late) v(x{$inst}.settle_n)
+  save v(x{$inst}.settle_mid) v(x{$inst}.settled)
+end
+save v(vdd) v(track) v(equalize) v(inp_source)
+tran 0.2n 1.0545m 0 50n
+
+define smaller(a, b) (a lt b) * a + (a ge b) * b
+define larger(a, b) (a gt b) * a + (a le b) * b
+
+* switch gate drive, from 100 ns after each rise to the fall
+let inside = 0 * time
+foreach k 0 1 2 3 4 5 6
+  let inside = inside + (time ge t{$k} + 100n) * (time le t{$k} + window - 5n)
+end
+let drive = 10 + 0 * time
+foreach inst soft stiff
+  foreach side p n
+    let source = smaller(v(x{$inst}.switch_{$side}), v({$inst}_top{$side}))
+    let drive = smaller(drive, v(x{$inst}.gate_{$side}) - source)
+  end
+end
+let vgs_min_ratio = vecmin(drive * inside + 10 * (1 - inside)) / supply
+print vgs_min_ratio
+
+* on-resistance at mid-range, on the ramp of track 4
+meas tran crossing when v(soft_topp)=0.6 rise=1 from=$&t4
+meas tran source_volts find v(inp_source) at=$&crossing
+meas tran input_volts find v(soft_vinp) at=$&crossing
+meas tran switch_volts find v(xsoft.switch_p) at=$&crossing
+meas tran top_volts find v(soft_topp) at=$&crossing
+let ron_kohm = (switch_volts - top_volts) / (source_volts - input_volts) * 5
+print ron_kohm
+
+* bootstrap droop over each track with a steady input
+let droop = 0
+foreach k 0 1 2 3 6
+  foreach side p n
+    let held = v(xsoft.boost_{$side}) - v(xsoft.base_{$side})
+    let early = t{$k} + 100n
+    let late = t{$k} + window - 5n
+    meas tran start find held at=$&early
+    meas tran finish find held at=$&late
+    let droop = larger(droop, start - finish)
+  end
+end
+let droop_ratio = droop / supply
+print droop_ratio
+
+* Oxide stress of every device. Gate-bulk counts only while the device
+* is off, taken as both gate overdrives below 0.3 V.
+define nstress(g, d, s) larger(larger(abs(g - d), abs(g - s)), abs(g) * ((g - d) lt 0.3) * ((g - s) lt 0.3))
+define pstress(g, d, s, b) larger(larger(abs(g - d), abs(g - s)), abs(g - b) * ((g - d) gt -0.3) * ((g - s) gt -0.3))
+let stress = 0 * time
+foreach inst soft stiff
+    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v({$inst}_topp)))
+    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v(x{$inst}.base_p)))
+    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_p), v(x{$inst}.base_p), v(x{$inst}.base_stack_p)))
+    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.base_stack_p), 0))
+    let stress = larger(stress, pstress(v(x{$inst}.charge_gate_p), v(vdd), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
+    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
+    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.charge_gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
+    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.pass_gate_p), v(x{$inst}.base_p)))
+    let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_p), v(vdd), v(vdd)))
+    let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_p), v(x{$inst}.lift_p), v(vdd)))
+    let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_p), v(x{$inst}.gate_stack_p)))
+    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_p), 0))
+    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_p), v(x{$inst}.charge_gate_p), v(x{$inst}.base_p)))
+    let stress = larger(stress, nstress(v(track), v(vdd), v(x{$inst}.gate_stack_p)))
+    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v({$inst}_topn)))
+    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v(x{$inst}.base_n)))
+    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_n), v(x{$inst}.base_n), v(x{$inst}.base_stack_n)))
+    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.base_stack_n), 0))
+    let stress = larger(stress, pstress(v(x{$inst}.charge_gate_n), v(vdd), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
+    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
+    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.charge_gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
+    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.pass_gate_n), v(x{$inst}.base_n)))
+    let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_n), v(vdd), v(vdd)))
+    let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_n), v(x{$inst}.lift_n), v(vdd)))
+    let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_n), v(x{$inst}.gate_stack_n)))
+    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_n), 0))
+    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_n), v(x{$inst}.charge_gate_n), v(x{$inst}.base_n)))
+    let stress = larger(stress, nstress(v(track), v(vdd), v(x{$inst}.gate_stack_n)))
+    let stress = larger(stress, nstress(v(track), v(x{$inst}.hold), 0))
+    let stress = larger(stress, pstress(v(track), v(x{$inst}.hold), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(track), v(x{$inst}.delay_in), 0))
+    let stress = larger(stress, pstress(v(track), v(x{$inst}.delay_in), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), 0))
+    let stress = larger(stress, pstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(track), v(x{$inst}.settle_n), v(x{$inst}.settle_mid)))
+    let stress = larger(stress, nstress(v(x{$inst}.track_late), v(x{$inst}.settle_mid), 0))
+    let stress = larger(stress, pstress(v(track), v(x{$inst}.settle_n), v(vdd), v(vdd)))
+    let stress = larger(stress, pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0))
+    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(equalize), v({$inst}_topp), v({$inst}_topn)))
+end
+let supply_volts = supply
+
+* Gate stress counts when held for 1 ns. Switching kicks of a few tens of
+* mV past the rails, which last under 0.5 ns, are not oxide stress.
+linearize stress
+let n = length(stress)
+let held = stress[0, n - 6]
+let j = 1
+while j le 5
+  let held = smaller(held, stress[j, n - 6 + j])
+  let j = j + 1
+end
+let oxide_max_ratio = vecmax(held) / tran1.supply_volts
+print oxide_max_ratio
+.endc
+
+.end

@@ -1,0 +1,138 @@
+====================================
+BRASA design review of the plan
+====================================
+
+The plan was reviewed before design work by reading and arithmetic, with
+no simulation. Each finding below keeps its failing case, its severity, the
+fix that the design carries, and the test or run that covers it. Rows C1 to
+C4 come from a second reading of the plan. A cover marked *pending* names a
+part that is not built yet and stands in ``signoff/pending``.
+
+1. Findings
+===========
+
+The findings and their covers are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A standard-threshold PMOS input pair at ss, 1.62 V, -40 C sees at
+       most 1.02 V of VSG against a threshold near 1.1 V and integrates for
+       microseconds instead of 357 ns.
+     - serious
+     - Input pair and cross-coupled PMOS in pfet_01v8_lvt.
+     - Comparator bench, project row ``comparator_decision``: decision
+       time for a 0.1 LSB input at 0.7 V common mode, at most 100 ns at
+       every corner. Telemetry and startup rows at ss_cold.
+   * - R2
+     - An offset sigma near 5 mV against a trim half-span of 15 steps of
+       0.4 LSB leaves less than three sigma of span.
+     - serious
+     - Offset sigma at most 4.5 mV with the latch, trim step 0.55 to
+       0.85 LSB at 27 C, monotonic at every corner.
+     - Locked rows ``trim_span`` (20 seeds) and ``trim_offset``; project
+       rows ``trim_step`` (tt) and ``trim_monotonic`` (every corner); the
+       comparator bench prints ``step_lsb`` at every corner.
+   * - R3
+     - A 2.0 um unit reaches 11.2 fF at the high capacitor corner.
+     - serious
+     - Unit drawn 1.85 x 1.85 um (8.0, 9.8 and 6.5 fF).
+     - Locked row ``unit_cap`` from ``dac.unit_ff`` at every corner.
+   * - R4
+     - After the bottom-plate reset each top plate returns to its previous
+       sample, so a bootstrapped gate rising with a new input of 1.2 V sees
+       0 V on its drain, 1.07 to 1.5 VDD across the oxide.
+     - serious
+     - EQ shorts TOPP to TOPN in the second half of cycle 13; switch
+       resistance at most 2.5 kOhm at ss_cold; long-channel equaliser.
+     - Frontend bench with samples alternating between 0 and 1.2 V and
+       the bottom-plate reset, locked row ``oxide_stress`` at every
+       corner.
+   * - R5
+     - With cycle 0 as the reset state the bootstrap capacitor is empty on
+       the first track after power-up; at ff_hot a long reset drains a
+       charged capacitor through off-PMOS leakage.
+     - serious
+     - Reset holds the controller in cycle 13 with TRACK low, so the
+       capacitor charges during reset.
+     - Startup bench (reset held through the supply ramp), locked row
+       ``startup``; the frontend bench counts a track after a 1 ms hold
+       in ``vgs_min_ratio`` at every corner; the controller testbench
+       checks the reset state.
+   * - R6
+     - A PMOS StrongARM resets its outputs low, the forbidden input of a
+       NAND latch, so CMP reads 1 in every reset phase.
+     - minor
+     - Inverters between the StrongARM and the NAND latch.
+     - Comparator bench, project row ``comparator_held``.
+   * - R7
+     - Decisions at the falling edge leave a track phase of 1.07 us, or a
+       15-cycle conversion.
+     - minor
+     - CMPCLK high in the second half of each compare cycle, CMP read at
+       the next rising edge, track over the whole of cycles 0 and 1.
+     - Controller testbench ``tests/logic/brasa_sar_tb.sv`` checks the
+       cycle of every output, run by ``make test``.
+   * - R8
+     - Inputs on ideal code centres score up to 0.87 LSB on a perfectly
+       linear converter with gain and offset error.
+     - minor
+     - The telemetry procedure finds the outermost codes' transitions and
+       puts the inputs on the converter's own code centres.
+     - ``tests/test_measure.py``: linear converters with gain and offset
+       error score under 0.02 LSB, in Python and through the tester in
+       Icarus.
+   * - R9
+     - 36 flip-flops at 1.4 MHz take about 2.4 uW of clock power against
+       a 2 uW line.
+     - minor
+     - 3 uW budgeted for the controller.
+     - Power row on the synthesised controller: *pending*, the power bench
+       now reports the analog power alone.
+   * - R10
+     - The benches add to about 200 CPU minutes, near 30 minutes on 8
+       cores only with good packing.
+     - minor
+     - Capacitance-only extraction, faults on short benches, mismatch at
+       typical only.
+     - The README records the wall time of ``.ci/run`` and the CPU time of
+       one conversion.
+   * - C1
+     - With a stiff source (a filter capacitor or a buffer) the switch's
+       input node does not sag when TRACK rises, and gate-drain heads for
+       2.08 V at 1.62 V supply until the array charges.
+     - serious
+     - A kit poly resistor of about 5 kOhm in series with each input
+       inside the front end, ahead of the bootstrap connection.
+     - Frontend bench: a second front end behind a 10 Ohm source in
+       ``oxide_max_ratio``.
+   * - C2
+     - Rows that the specification holds to the extracted array run on
+       the schematic array, whose weights are exactly binary.
+     - serious
+     - The array is extracted with Magic and its netlist used in the dac,
+       sampling, telemetry and agreement benches.
+     - *pending*: the layout and its extraction are not built yet.
+   * - C3
+     - A startup bench at full scale reads 1023 even when the first
+       sample is 10 LSB short, because the code clips.
+     - serious
+     - The startup bench powers up twice, at the input of code 983 and of
+       code 40, and compares the first code with the settled one.
+     - Startup bench, locked row ``startup``.
+   * - C4
+     - The polarity of TRIM[4] is open to two readings, so a tester
+       program written for the model can push the offset the wrong way.
+     - serious
+     - TRIM[4] = 1 raises the 511 to 512 transition voltage; the
+       comparator and the tester procedure follow it.
+     - Comparator bench, project row ``trim_polarity``; tester tests in
+       ``tests/test_measure.py`` for both signs; model against transistors
+       at a large trim code of each sign: *pending* with the model.

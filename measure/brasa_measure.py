@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# brasa_measure.py    Figures from converter bench records
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+UNITS_PER_LSB = 64
+MIDSCALE = 512
+LOW_CODE, HIGH_CODE = 40, 983
+OFFSET_RESOLUTION_LSB = 1 / 16
+CENTRE_RESOLUTION_LSB = 1 / 4
+
+RECORD = re.compile(r"phase=(\w+) trim=(\d+) input=(-?\d+) code=(-?\d+) time=([\d.]+)")
+TRIM = re.compile(r"trim_code=(\d+)")
+END = re.compile(r"end conversions=(\d+)")
+
+
+class MeasureError(Exception):
+    """The records cannot give the figure."""
+
+
+@dataclass
+class Conversion:
+    phase: str
+    trim: int
+    input_lsb: float
+    code: int
+    time_ns: float
+
+
+@dataclass
+class Records:
+    conversions: list
+    trim_codes: list
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def read_records(path):
+    """Every line must parse, no code may be unknown, and the log must end."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no record file {path}")
+    conversions, trim_codes, ended = [], [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if match := RECORD.fullmatch(line):
+            phase, trim, units, code, time = match.groups()
+            if int(code) < 0 or int(code) > 1023:
+                raise MeasureError(f"{path}:{number}: code {code} is unknown or out of range")
+            conversions.append(Conversion(phase, int(trim), int(units) / UNITS_PER_LSB, int(code), float(time)))
+        elif match := TRIM.fullmatch(line):
+            trim_codes.append(int(match[1]))
+        elif match := END.fullmatch(line):
+            ended = int(match[1])
+        else:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+    if ended is None:
+        raise MeasureError(f"{path} has no end line: the run stopped before its procedure finished")
+    counted = sum(conversion.phase != "discard" for conversion in conversions)
+    if counted != ended:
+        raise MeasureError(f"{path} holds {counted} conversions, its end line says {ended}")
+    return Records(conversions, trim_codes)
+
+
+def of_phase(records, *phases):
+    chosen = [conversion for conversion in records.conversions if conversion.phase in phases]
+    if not chosen:
+        raise MeasureError(f"no conversion of phase {', '.join(phases)}")
+    return chosen
+
+
+# ----------------------------------------------------------------------
+# Transitions
+# ----------------------------------------------------------------------
+
+def transition(conversions, target, resolution):
+    """Input in LSB at which the code reaches target: the middle of the
+    tightest bracket, which must be no wider than resolution."""
+    below = [item.input_lsb for item in conversions if item.code < target]
+    above = [item.input_lsb for item in conversions if item.code >= target]
+    if not below or not above:
+        raise MeasureError(f"the transition into code {target} is not bracketed")
+    low, high = max(below), min(above)
+    if low >= high:
+        raise MeasureError(f"the code is not monotonic around {target}: {low:g} LSB is below it, {high:g} LSB above")
+    if high - low > resolution + 1e-9:
+        raise MeasureError(f"the transition into code {target} is bracketed only to {high - low:g} LSB")
+    return (low + high) / 2
+
+
+def offset_lsb(records, phase):
+    """Differential input of the 511 to 512 transition."""
+    return transition(of_phase(records, phase), MIDSCALE, OFFSET_RESOLUTION_LSB)
+
+
+# ----------------------------------------------------------------------
+# Telemetry
+# ----------------------------------------------------------------------
+
+def code_centre(conversions, code):
+    return (transition(conversions, code, CENTRE_RESOLUTION_LSB) + transition(conversions, code + 1, CENTRE_RESOLUTION_LSB)) / 2
+
+
+def telemetry(records):
+    """Error of each telemetry input from the line through the two
+    outermost code centres, and that line's slope against the ideal."""
+    edges = of_phase(records, "edge")
+    low_centre, high_centre = code_centre(edges, LOW_CODE), code_centre(edges, HIGH_CODE)
+    if high_centre <= low_centre:
+        raise MeasureError("the outermost code centres are in the wrong order")
+    slope = (HIGH_CODE - LOW_CODE) / (high_centre - low_centre)
+    inputs = of_phase(records, "telemetry")
+    if len(inputs) != 8:
+        raise MeasureError(f"{len(inputs)} telemetry inputs, not 8")
+    errors = [item.code - (LOW_CODE + (item.input_lsb - low_centre) * slope) for item in inputs]
+    figures = {
+        "error_lsb": max(abs(error) for error in errors),
+        "gain_error_pct": (slope - 1) * 100,
+        "inputs": len(inputs),
+    }
+    for name, wanted in (("over", 1023), ("under", 0)):
+        figures[f"{name}_code"] = of_phase(records, name)[-1].code
+    figures["overrange_ok"] = int(figures["over_code"] == 1023 and figures["under_code"] == 0)
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Trim and start-up
+# ----------------------------------------------------------------------
+
+def trim_figures(records):
+    if len(records.trim_codes) != 1:
+        raise MeasureError(f"{len(records.trim_codes)} trim searches in the records, not 1")
+    return {"offset_before_lsb": offset_lsb(records, "before"), "offset_after_lsb": offset_lsb(records, "after"),
+            "trim_code": records.trim_codes[0]}
+
+
+def trim_code(records):
+    if len(records.trim_codes) != 1:
+        raise MeasureError(f"{len(records.trim_codes)} trim searches in the records, not 1")
+    return records.trim_codes[0]
+
+
+def startup(records, phases, settled_after=3):
+    """Greatest difference between the first code after power-up and the
+    code that the same input settles to."""
+    worst = 0
+    for phase in phases:
+        codes = [item.code for item in of_phase(records, phase)]
+        if len(codes) <= settled_after:
+            raise MeasureError(f"phase {phase} has {len(codes)} conversions, fewer than {settled_after + 1}")
+        worst = max(worst, abs(codes[0] - codes[settled_after]))
+    return worst
+
+
+# ----------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """ngspice wrdata: time and value pairs, one line a time point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} numbers, not {2 * columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        rows.append((values[0], *values[1::2]))
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two time points")
+    return rows
+
+
+def average_power_uw(rows, start, stop):
+    """Mean of the sum of v * i delivered by each supply between start and
+    stop (seconds), by the trapezoid rule. Each row is time, then a voltage
+    and the current into the circuit for every supply."""
+    if not stop > start:
+        raise MeasureError("the power window is empty or reversed")
+    if rows[0][0] > start or rows[-1][0] < stop:
+        raise MeasureError(f"the waveform spans {rows[0][0]:g} to {rows[-1][0]:g} s, not the window {start:g} to {stop:g} s")
+
+    def power(row):
+        return sum(volts * amps for volts, amps in zip(row[1::2], row[2::2]))
+
+    def at(time):
+        for left, right in zip(rows, rows[1:]):
+            if left[0] <= time <= right[0]:
+                share = 0 if right[0] == left[0] else (time - left[0]) / (right[0] - left[0])
+                return (left[0] + share * (right[0] - left[0]), power(left) + share * (power(right) - power(left)))
+        raise MeasureError(f"time {time:g} s is outside the waveform")
+
+    points = [at(start)] + [(row[0], power(row)) for row in rows if start < row[0] < stop] + [at(stop)]
+    energy = sum((right[0] - left[0]) * (left[1] + right[1]) / 2 for left, right in zip(points, points[1:]))
+    return energy / (stop - start) * 1e6
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures from a BRASA bench run folder")
+    parser.add_argument("figure", choices=["telemetry", "trim", "trim_code", "offset", "startup", "power"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--conversions", type=int, default=4, help="power: whole conversions averaged")
+    args = parser.parse_args(argv)
+    try:
+        records = read_records(args.folder / "conversions.log")
+        if args.figure == "telemetry":
+            show(telemetry(records))
+        elif args.figure == "trim":
+            show(trim_figures(records))
+        elif args.figure == "trim_code":
+            print(trim_code(records))
+        elif args.figure == "offset":
+            show({"offset_lsb": offset_lsb(records, "after")})
+        elif args.figure == "startup":
+            phases = sorted({item.phase for item in records.conversions if item.phase.startswith("startup")})
+            show({"error_lsb": startup(records, phases) if phases else startup(records, ["startup"])})
+        elif args.figure == "power":
+            times = [item.time_ns * 1e-9 for item in records.conversions]
+            if len(times) <= args.conversions:
+                raise MeasureError(f"{len(times)} conversions, too few to average {args.conversions}")
+            rows = read_columns(args.folder / "power.dat", 4)
+            show({"analog_uw": average_power_uw(rows, times[-1 - args.conversions], times[-1])})
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

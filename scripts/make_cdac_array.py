@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# make_cdac_array.py    Types out the DAC unit-array schematic
+# ----------------------------------------------------------------------
+
+import math
+import sys
+
+# ----------------------------------------------------------------------
+# Array plan
+# ----------------------------------------------------------------------
+# The 512 active units sit in 16 rows of 32, inside a ring of 100 dummy
+# units (18 x 34 sites in all). Every net except the four single units
+# takes point-symmetric pairs about the array centre, so each
+# capacitor's centroid is the centre. B1A, B1B, B0 and the dummy fill
+# the 2 x 2 block at the centre, each pair of single units on one
+# diagonal.
+
+ROWS        = 16
+COLUMNS     = 32
+BITS        = 8
+
+UNIT_SIDE   = 1.85        # um, drawn W = L
+PITCH       = 3.5         # um, met3 plates 2.13 um wide, 1.2 um apart
+PLATE_SIDE  = 2.13        # um, capm plus 0.14 um met3 enclosure
+
+# ----------------------------------------------------------------------
+# Wire-load estimates
+# ----------------------------------------------------------------------
+# Area (aF/um2) and fringe (aF/um) capacitance to substrate, from the
+# kit's Magic extraction rules.
+
+MET2_AREA   = 17.5
+MET2_FRINGE = 37.76
+MET3_AREA   = 12.37
+MET3_FRINGE = 40.99
+MET4_AREA   = 8.42
+MET4_FRINGE = 36.68
+
+MET2_WIDTH  = 0.2         # um, bottom-plate route under the array
+MET4_WIDTH  = 0.4         # um, top-plate strap along each row
+TRUNK       = 40.0        # um, bottom-plate route from array to driver
+TOP_RUN     = 30.0        # um, top-plate route to the comparator
+
+
+def wire_ff(length, width, area, fringe):
+    return (length * width * area + 2 * length * fringe) * 1e-3
+
+
+def plate_ff():
+    return (PLATE_SIDE ** 2 * MET3_AREA + 4 * PLATE_SIDE * MET3_FRINGE) * 1e-3
+
+
+def bottom_wire_ff(units):
+    per_unit = plate_ff() + wire_ff(PITCH, MET2_WIDTH, MET2_AREA, MET2_FRINGE)
+    return units * per_unit + wire_ff(TRUNK, MET2_WIDTH, MET2_AREA, MET2_FRINGE)
+
+
+def top_wire_ff():
+    # Over a unit the strap lies on its own top plate, so only the gaps
+    # between units load TOP.
+    gaps = ROWS * COLUMNS * (PITCH - UNIT_SIDE)
+    spine = (ROWS + 2) * PITCH + TOP_RUN
+    return wire_ff(gaps + spine, MET4_WIDTH, MET4_AREA, MET4_FRINGE)
+
+
+# ----------------------------------------------------------------------
+# Unit assignment
+# ----------------------------------------------------------------------
+
+def bottom_nets():
+    nets = []
+    for k in range(BITS, 0, -1):
+        nets += ["B%dA" % k, "B%dB" % k]
+    return nets + ["B0"]
+
+
+def unit_counts():
+    counts = {}
+    for k in range(1, BITS + 1):
+        counts["B%dA" % k] = 2 ** (k - 1)
+        counts["B%dB" % k] = 2 ** (k - 1)
+    counts["B0"] = 1
+    counts["DUMMY"] = 1
+    return counts
+
+
+def assign_units():
+    centre_row = (ROWS - 1) / 2
+    centre_column = (COLUMNS - 1) / 2
+    middle_row, middle_column = ROWS // 2, COLUMNS // 2
+
+    plan = {}
+    plan[(middle_row - 1, middle_column - 1)] = "B1A"
+    plan[(middle_row, middle_column)] = "B1B"
+    plan[(middle_row - 1, middle_column)] = "B0"
+    plan[(middle_row, middle_column - 1)] = "DUMMY"
+
+    # symmetric pairs, nearest the centre first
+    pairs = []
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            mirror = (ROWS - 1 - r, COLUMNS - 1 - c)
+            if (r, c) in plan or (r, c) > mirror:
+                continue
+            radius = math.hypot(r - centre_row, c - centre_column)
+            angle = math.atan2(r - centre_row, c - centre_column)
+            pairs.append((radius, angle, (r, c), mirror))
+    pairs.sort()
+
+    # Hand out pairs by largest shortfall to spread every net from the
+    # centre to the edge.
+    counts = unit_counts()
+    wanted = {net: counts[net] // 2 for net in bottom_nets() if counts[net] >= 2}
+    total = sum(wanted.values())
+    given = {net: 0 for net in wanted}
+    for step, (_, _, site, mirror) in enumerate(pairs, start=1):
+        net = max(wanted, key=lambda n: (wanted[n] * step / total - given[n], wanted[n]))
+        given[net] += 1
+        plan[site] = net
+        plan[mirror] = net
+
+    for net, count in counts.items():
+        placed = sum(1 for n in plan.values() if n == net)
+        if placed != count:
+            sys.exit("make_cdac_array: %s has %d units, wants %d" % (net, placed, count))
+    return plan
+
+
+# ----------------------------------------------------------------------
+# Schematic text
+# ----------------------------------------------------------------------
+
+X_STEP = 80
+Y_STEP = 100
+
+
+def text(lines, x, y, size=0.3):
+    return "T {%s} %d %d 0 0 %s %s {}" % ("\n".join(lines), x, y, size, size)
+
+
+def label(name, x, y, net):
+    return "C {devices/lab_pin.sym} %d %d 0 0 {name=%s lab=%s}" % (x, y, name, net)
+
+
+def unit(name, x, y):
+    return ("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 "
+            "W=%s L=%s MF=1 spiceprefix=X}" % (x, y, name, UNIT_SIDE, UNIT_SIDE))
+
+
+def capacitor(name, x, y, value):
+    return "C {devices/capa.sym} %d %d 0 0 {name=%s m=1 value=%.1ff}" % (x, y, name, value)
+
+
+def pin(kind, number, x, y, net):
+    return "C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (kind, x, y, number, net)
+
+
+def schematic():
+    out = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    rule = "-" * 60
+    out.append(text([rule, "brasa_cdac_array.sch    DAC unit array, one side", rule], -400, -700, 0.5))
+    out.append(text(["Typed out by scripts/make_cdac_array.py."], -400, -560))
+
+    # ports
+    ports = [("iopin", "TOP")] + [("ipin", net) for net in bottom_nets()] + [("iopin", "VSS")]
+    for i, (kind, net) in enumerate(ports):
+        x, y = -400, -400 + 40 * i
+        out.append(pin(kind, i + 1, x, y, net))
+
+    # units, ring included
+    plan = assign_units()
+    for r in range(-1, ROWS + 1):
+        for c in range(-1, COLUMNS + 1):
+            x, y = c * X_STEP, r * Y_STEP
+            name = "C_%d_%d" % (r + 1, c + 1)
+            net = plan.get((r, c))
+            if net is None:
+                top, bottom = "VSS", "VSS"
+            elif net == "DUMMY":
+                top, bottom = "TOP", "VSS"
+            else:
+                top, bottom = "TOP", net
+            out.append(unit(name, x, y))
+            out.append(label("lt_%d_%d" % (r + 1, c + 1), x, y - 30, top))
+            out.append(label("lb_%d_%d" % (r + 1, c + 1), x, y + 30, bottom))
+
+    # wire estimates
+    x0, y0 = -400, (ROWS + 3) * Y_STEP
+    out.append(text(["Wire estimates, metal plates and routes to substrate"], x0, y0 - 80))
+    counts = unit_counts()
+    estimates = [("TOP", top_wire_ff())] + [(net, bottom_wire_ff(counts[net])) for net in bottom_nets()]
+    for i, (net, value) in enumerate(estimates):
+        x = x0 + 120 * i
+        out.append(capacitor("Cwire_%s" % net.lower(), x, y0, value))
+        out.append(label("lw_%s" % net.lower(), x, y0 - 30, net))
+        out.append(label("lg_%s" % net.lower(), x, y0 + 30, "VSS"))
+
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(schematic())

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------
+# test_measure.py    Known answers for the bench measurements
+# ----------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import brasa_measure as measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TELEMETRY, TRIM, SEARCH, OFFSET, FREE, STARTUP = range(6)
+
+
+def write_log(folder, lines, end=True):
+    counted = sum(1 for line in lines if line.startswith("phase=") and not line.startswith("phase=discard"))
+    text = "\n".join(lines + ([f"end conversions={counted}"] if end else [])) + "\n"
+    (folder / "conversions.log").write_text(text)
+    return folder / "conversions.log"
+
+
+def record(phase, input_lsb, code, trim=0, time=0.0):
+    return f"phase={phase} trim={trim} input={round(input_lsb * 64)} code={code} time={time:.1f}"
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def test_reads_a_clean_log(tmp_path):
+    path = write_log(tmp_path, [record("discard", 0, 500), record("before", 0.5, 512), "trim_code=21"])
+    records = measure.read_records(path)
+    assert [item.code for item in records.conversions] == [500, 512]
+    assert records.conversions[1].input_lsb == 0.5
+    assert records.trim_codes == [21]
+
+
+@pytest.mark.parametrize("lines, end, words", [
+    (["phase=before trim=0 input=3 code=512 time=1.0", "garbage"], True, "unreadable"),
+    (["phase=before trim=0 input=3 code=-1 time=1.0"], True, "unknown"),
+    (["phase=before trim=0 input=3 code=512 time=1.0"], False, "no end line"),
+])
+def test_refuses_a_damaged_log(tmp_path, lines, end, words):
+    path = write_log(tmp_path, lines, end)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_records(path)
+
+
+def test_refuses_a_missing_log(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no record file"):
+        measure.read_records(tmp_path / "conversions.log")
+
+
+def test_refuses_a_log_cut_short(tmp_path):
+    (tmp_path / "conversions.log").write_text(record("before", 0, 512) + "\nend conversions=2\n")
+    with pytest.raises(measure.MeasureError, match="holds 1 conversions"):
+        measure.read_records(tmp_path / "conversions.log")
+
+
+# ----------------------------------------------------------------------
+# Transitions
+# ----------------------------------------------------------------------
+
+def conversions_of(pairs):
+    return [measure.Conversion("before", 0, value, code, 0.0) for value, code in pairs]
+
+
+@pytest.mark.parametrize("pairs", [
+    [(-1.0, 510), (0.25, 512), (0.3125, 512), (0.2, 511), (0.0, 511)],
+    [(0.0, 511), (0.2, 511), (0.3125, 512), (0.25, 512), (-1.0, 510)],
+])
+def test_transition_is_the_tightest_bracket(pairs):
+    assert measure.transition(conversions_of(pairs), 512, 1 / 16) == pytest.approx(0.225)
+
+
+def test_transition_sign_follows_the_input():
+    pairs = [(-0.25, 512), (-0.3, 511)]
+    assert measure.transition(conversions_of(pairs), 512, 1 / 16) == pytest.approx(-0.275)
+
+
+@pytest.mark.parametrize("pairs, words", [
+    ([(0.0, 512), (0.5, 513)], "not bracketed"),
+    ([(0.0, 512), (0.05, 511)], "not monotonic"),
+    ([(0.0, 511), (0.5, 512)], "bracketed only"),
+])
+def test_transition_refuses_what_it_cannot_place(pairs, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.transition(conversions_of(pairs), 512, 1 / 16)
+
+
+# ----------------------------------------------------------------------
+# Telemetry error
+# ----------------------------------------------------------------------
+
+def linear_code(input_lsb, offset, gain):
+    return max(0, min(1023, int((input_lsb - offset) / gain // 1) + 512))
+
+
+def telemetry_lines(offset, gain, bump=0):
+    """Records of a linear converter, with the inputs on its own code
+    centres; bump moves the code of the fourth input."""
+    lines = []
+    for code in (40, 41, 983, 984):
+        edge = offset + (code - 512) * gain
+        lines += [record("edge", edge - 0.1, linear_code(edge - 0.1, offset, gain)),
+                  record("edge", edge + 0.1, linear_code(edge + 0.1, offset, gain))]
+    for index, code in enumerate((40, 175, 309, 444, 579, 714, 848, 983)):
+        centre = offset + (code - 512 + 0.5) * gain
+        lines.append(record("telemetry", centre, linear_code(centre, offset, gain) + bump * (index == 3)))
+    lines += [record("over", 560, 1023), record("under", -560, 0)]
+    return lines
+
+
+@pytest.mark.parametrize("offset, gain", [(0.0, 1.0), (3.4, 1.025), (-2.7, 0.97)])
+def test_linear_converter_scores_zero(tmp_path, offset, gain):
+    figures = measure.telemetry(measure.read_records(write_log(tmp_path, telemetry_lines(offset, gain))))
+    assert figures["error_lsb"] < 0.02
+    assert figures["gain_error_pct"] == pytest.approx((1 / gain - 1) * 100, abs=0.05)
+    assert figures["overrange_ok"] == 1
+
+
+@pytest.mark.parametrize("bump", [2, -2])
+def test_a_moved_code_scores_its_distance(tmp_path, bump):
+    figures = measure.telemetry(measure.read_records(write_log(tmp_path, telemetry_lines(1.0, 1.01, bump))))
+    assert figures["error_lsb"] == pytest.approx(2, abs=0.02)
+
+
+def test_overrange_flag_sees_a_clipped_code_missing(tmp_path):
+    lines = telemetry_lines(0.0, 1.0)[:-2] + [record("over", 560, 1020), record("under", -560, 0)]
+    assert measure.telemetry(measure.read_records(write_log(tmp_path, lines)))["overrange_ok"] == 0
+
+
+# ----------------------------------------------------------------------
+# Tester procedures in Icarus against a linear converter
+# ----------------------------------------------------------------------
+
+def run_tester(folder, mode, offset, gain=1.0, step=0.7):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    sources = [ROOT / "benches/logic/brasa_tester.sv", ROOT / "tests/logic/converter_stub.sv", ROOT / "tests/logic/tester_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", "tester.vvp", f"-Ptester_tb.MODE={mode}", f"-Ptester_tb.OFFSET_LSB={offset}",
+                    f"-Ptester_tb.GAIN={gain}", f"-Ptester_tb.TRIM_STEP={step}", *map(str, sources)], cwd=folder, check=True)
+    subprocess.run(["vvp", "-n", "tester.vvp"], cwd=folder, check=True, capture_output=True)
+    return measure.read_records(folder / "conversions.log")
+
+
+@pytest.mark.parametrize("offset", [-4.3, 4.3])
+def test_trim_search_corrects_either_sign(tmp_path, offset):
+    figures = measure.trim_figures(run_tester(tmp_path, TRIM, offset))
+    assert figures["offset_before_lsb"] == pytest.approx(offset, abs=1 / 16)
+    assert abs(figures["offset_after_lsb"]) <= 0.7
+    assert figures["trim_code"] >> 4 == (offset < 0)
+
+
+def test_trim_search_stops_at_the_end_of_its_span(tmp_path):
+    figures = measure.trim_figures(run_tester(tmp_path, TRIM, 12.0))
+    assert figures["trim_code"] == 15
+    assert figures["offset_after_lsb"] == pytest.approx(12.0 - 15 * 0.7, abs=1 / 16)
+
+
+@pytest.mark.parametrize("offset, gain", [(3.3, 1.02), (-2.1, 0.97)])
+def test_telemetry_procedure_on_a_linear_converter(tmp_path, offset, gain):
+    records = run_tester(tmp_path, TELEMETRY, offset, gain)
+    figures = measure.telemetry(records)
+    assert figures["error_lsb"] < 0.05
+    assert figures["gain_error_pct"] == pytest.approx((1 / gain - 1) * 100, abs=0.1)
+    assert len(records.conversions) < 40
+
+
+# ----------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------
+
+def test_startup_procedure_logs_both_power_ups(tmp_path):
+    records = run_tester(tmp_path, STARTUP, 0.4)
+    assert measure.startup(records, ["startup_high", "startup_low"]) == 0
+    assert [item.code for item in measure.of_phase(records, "startup_high")] == [983] * 4
+    assert [item.code for item in measure.of_phase(records, "startup_low")] == [40] * 4
+
+
+@pytest.mark.parametrize("first, settled, expected", [(983, 983, 0), (973, 983, 10), (45, 40, 5)])
+def test_startup_difference(tmp_path, first, settled, expected):
+    lines = [record("startup", 0, first)] + [record("startup", 0, settled)] * 3
+    assert measure.startup(measure.read_records(write_log(tmp_path, lines)), ["startup"]) == expected
+
+
+def test_startup_needs_a_settled_code(tmp_path):
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.startup(measure.read_records(write_log(tmp_path, [record("startup", 0, 3)] * 2)), ["startup"])
+
+
+# ----------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------
+
+def test_constant_power():
+    rows = [(time * 1e-6, 1.8, 2e-6, 1.2, 1e-6) for time in range(11)]
+    assert measure.average_power_uw(rows, 1e-6, 9e-6) == pytest.approx(1.8 * 2 + 1.2 * 1)
+
+
+def test_pulse_power_takes_its_duty_cycle():
+    rows = []
+    for period in range(4):
+        start = period * 10e-6
+        rows += [(start, 1.8, 0.0, 1.2, 0.0), (start + 1e-9, 1.8, 10e-6, 1.2, 0.0),
+                 (start + 2e-6, 1.8, 10e-6, 1.2, 0.0), (start + 2e-6 + 1e-9, 1.8, 0.0, 1.2, 0.0)]
+    rows.append((40e-6, 1.8, 0.0, 1.2, 0.0))
+    assert measure.average_power_uw(rows, 0.0, 40e-6) == pytest.approx(18 * 0.2, rel=1e-3)
+
+
+def test_power_follows_the_sign_of_the_current():
+    rows = [(time * 1e-6, 1.8, -2e-6, 1.2, 0.0) for time in range(3)]
+    assert measure.average_power_uw(rows, 0.0, 2e-6) == pytest.approx(-3.6)
+
+
+@pytest.mark.parametrize("start, stop, words", [(2e-6, 1e-6, "empty or reversed"), (0.0, 5e-6, "spans")])
+def test_power_window_must_lie_in_the_waveform(start, stop, words):
+    rows = [(time * 1e-6, 1.8, 1e-6, 1.2, 0.0) for time in range(3)]
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.average_power_uw(rows, start, stop)
+
+
+def test_power_refuses_a_garbled_waveform(tmp_path):
+    path = tmp_path / "power.dat"
+    path.write_text("0 1.8 0 1e-6 0 1.2 0 0\n1e-6 1.8 1e-6 nonsense 1e-6 1.2 1e-6 0\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_columns(path, 4)
