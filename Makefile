@@ -23,6 +23,9 @@ cells/brasa_cdac_array.sch: scripts/make_cdac_array.py
 cells/brasa_comparator.sch: scripts/make_comparator.py
 	python3 $< > $@
 
+cells/brasa_frontend.sch: scripts/make_frontend.py
+	python3 $< > $@
+
 # xschem needs a .xschem folder in HOME, and runs started together can
 # fail without it.
 $(BUILD)/netlist/%.spice: cells/%.sch
@@ -50,9 +53,12 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test conversion signoff
-test: logic-test
+.PHONY: cosim test logic-test python-packages conversion signoff
+test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
+
+python-packages:
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
 
 logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 	@mkdir -p $(BUILD)/logic

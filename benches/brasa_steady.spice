@@ -5,7 +5,6 @@
 .include brasa_converter.spice
 
 .param period = {1 / 1.4e6}
-.option klu
 
 * supplies behind their source impedance
 vsupply    supply    0    {vdd}

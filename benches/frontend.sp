@@ -13,7 +13,7 @@ BRASA front end, bootstrap gate drive and oxide stress
 * Timing
 * ----------------------------------------------------------------------
 * Tracks 0 to 5 are consecutive conversions. Track 6 follows a reset
-* that holds TRACK low for 1 ms.
+* that holds TRACK low for 1 ms. The run stops 1 us after track 6.
 
 .param period = {1 / 1.4e6}
 .param cycle  = {14 * period}
@@ -27,7 +27,6 @@ BRASA front end, bootstrap gate drive and oxide stress
 .param t4     = {t0 + 4 * cycle}
 .param t5     = {t0 + 5 * cycle}
 .param t6     = {t5 + 1m}
-.param tstop  = {t6 + window + 1u}
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -157,7 +156,7 @@ foreach inst soft stiff
   save v(x{$inst}.lift_p) v(x{$inst}.pass_gate_n) v(x{$inst}.pass_gate_p)
   save v(x{$inst}.switch_n) v(x{$inst}.switch_p) v(x{$inst}.delay_in)
   save v(x{$inst}.delay_out) v(x{$inst}.track_late) v(x{$inst}.settle_n)
-  save v(x{$inst}.settle_mid) v(x{$inst}.settled)
+  save v(x{$inst}.settle_mid) v(x{$inst}.settled) v(x{$inst}.hold_late)
 end
 save v(vdd) v(track) v(equalize) v(inp_source)
 tran 0.2n 1.0545m 0 50n
@@ -180,12 +179,12 @@ end
 let vgs_min_ratio = vecmin(drive * inside + 10 * (1 - inside)) / supply
 print vgs_min_ratio
 
-* on-resistance at mid-range, on the ramp of track 4
-meas tran crossing when v(soft_topp)=0.6 rise=1 from=$&t4
-meas tran source_volts find v(inp_source) at=$&crossing
-meas tran input_volts find v(soft_vinp) at=$&crossing
-meas tran switch_volts find v(xsoft.switch_p) at=$&crossing
-meas tran top_volts find v(soft_topp) at=$&crossing
+* on-resistance halfway up the ramp of track 4
+let middle = t4 + window / 2
+meas tran source_volts find v(inp_source) at=$&middle
+meas tran input_volts find v(soft_vinp) at=$&middle
+meas tran switch_volts find v(xsoft.switch_p) at=$&middle
+meas tran top_volts find v(soft_topp) at=$&middle
 let ron_kohm = (switch_volts - top_volts) / (source_volts - input_volts) * 5
 print ron_kohm
 
@@ -193,11 +192,11 @@ print ron_kohm
 let droop = 0
 foreach k 0 1 2 3 6
   foreach side p n
-    let held = v(xsoft.boost_{$side}) - v(xsoft.base_{$side})
+    let charge = v(xsoft.boost_{$side}) - v(xsoft.base_{$side})
     let early = t{$k} + 100n
     let late = t{$k} + window - 5n
-    meas tran start find held at=$&early
-    meas tran finish find held at=$&late
+    meas tran start find charge at=$&early
+    meas tran finish find charge at=$&late
     let droop = larger(droop, start - finish)
   end
 end
@@ -213,11 +212,12 @@ foreach inst soft stiff
     let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v({$inst}_topp)))
     let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v(x{$inst}.base_p)))
     let stress = larger(stress, nstress(v(x{$inst}.pass_gate_p), v(x{$inst}.base_p), v(x{$inst}.base_stack_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.base_stack_p), 0))
+    let stress = larger(stress, nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_p), 0))
     let stress = larger(stress, pstress(v(x{$inst}.charge_gate_p), v(vdd), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
     let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
     let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.charge_gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
     let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.pass_gate_p), v(x{$inst}.base_p)))
+    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.base_p), v(x{$inst}.pass_gate_p), v(vdd)))
     let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_p), v(vdd), v(vdd)))
     let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_p), v(x{$inst}.lift_p), v(vdd)))
     let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_p), v(x{$inst}.gate_stack_p)))
@@ -227,11 +227,12 @@ foreach inst soft stiff
     let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v({$inst}_topn)))
     let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v(x{$inst}.base_n)))
     let stress = larger(stress, nstress(v(x{$inst}.pass_gate_n), v(x{$inst}.base_n), v(x{$inst}.base_stack_n)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.base_stack_n), 0))
+    let stress = larger(stress, nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_n), 0))
     let stress = larger(stress, pstress(v(x{$inst}.charge_gate_n), v(vdd), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
     let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
     let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.charge_gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
     let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.pass_gate_n), v(x{$inst}.base_n)))
+    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.base_n), v(x{$inst}.pass_gate_n), v(vdd)))
     let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_n), v(vdd), v(vdd)))
     let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_n), v(x{$inst}.lift_n), v(vdd)))
     let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_n), v(x{$inst}.gate_stack_n)))
@@ -250,12 +251,15 @@ foreach inst soft stiff
     let stress = larger(stress, pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd)))
     let stress = larger(stress, nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0))
     let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd)))
+    let stress = larger(stress, nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0))
+    let stress = larger(stress, pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd)))
     let stress = larger(stress, nstress(v(equalize), v({$inst}_topp), v({$inst}_topn)))
 end
 let supply_volts = supply
 
-* Gate stress counts when held for 1 ns. Switching kicks of a few tens of
-* mV past the rails, which last under 0.5 ns, are not oxide stress.
+* The worst device voltage counts only where it holds for 1 ns, so the
+* sub-nanosecond kicks past the rails at each logic edge drop out. The
+* kicks that remain are of a few mV, on devices that sit at VDD by design.
 linearize stress
 let n = length(stress)
 let held = stress[0, n - 6]

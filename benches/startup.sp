@@ -6,7 +6,6 @@ BRASA start-up from 0 V supplies
 .include brasa_converter.spice
 
 .param period = {1 / 1.4e6}
-.option klu
 
 * Supplies ramp from 0 V twice. Reset is held through each ramp, and the
 * tester puts the input at code 983 for the first power-up and code 40

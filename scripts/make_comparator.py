@@ -85,7 +85,7 @@ def nand(prefix, x, y, a, b, y_net, stack, w):
 
 SIZES = dict(
     tail_w=10, tail_nf=2,
-    input_w=10, input_l=2, input_nf=2,
+    input_w=5, input_l=2, input_nf=1,
     latch_p_w=4, latch_p_l=0.5, latch_p_nf=2,
     latch_n_w=2, latch_n_l=0.5,
     reset_mid_w=1, reset_out_w=0.5,
@@ -123,7 +123,7 @@ text(400, -860, "StrongARM latch")
 fet("Mtail", "pfet_01v8", 400, -760, {"D": "tail", "G": "clock_n", "S": "VDD", "B": "VDD"},
     S["tail_w"], 0.15, S["tail_nf"], note="tail drop under 50 mV at ss_cold")
 fet("Minput_pos", "pfet_01v8_lvt", 300, -600, {"D": "mid_pos", "G": "INN", "S": "tail", "B": "VDD"},
-    S["input_w"], S["input_l"], S["input_nf"], note="20 um2 each for offset")
+    S["input_w"], S["input_l"], S["input_nf"], note="10 um2 each for offset and top-plate load")
 fet("Minput_neg", "pfet_01v8_lvt", 600, -600, {"D": "mid_neg", "G": "INP", "S": "tail", "B": "VDD"},
     S["input_w"], S["input_l"], S["input_nf"])
 fet("Mlatch_p_pos", "pfet_01v8_lvt", 300, -440, {"D": "out_pos", "G": "out_neg", "S": "mid_pos", "B": "VDD"},
