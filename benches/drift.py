@@ -43,6 +43,12 @@ def simulate(folder, stage, mode, trim, temperature):
     so they draw the same mismatch sample."""
     place = folder / stage
     place.mkdir(exist_ok=True)
+    # signoff puts the project's path for $ROOT only into decks that it
+    # runs itself, and ngspice lowers the case of the controller's path, so
+    # this run reaches the project through a link named as ngspice reads it.
+    link = place / "$root"
+    if not link.exists():
+        link.symlink_to(ROOT)
     deck = place / f"{stage}.sp"
     deck.write_text(DECK.format(stage=stage, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 mode=mode, trim=trim, root=ROOT, temperature=temperature))
