@@ -8,26 +8,26 @@
 .include ../spice/brasa_core.spice
 
 .subckt brasa_converter VDD VREF CLOCK_IN RESET_IN VINP VINN INP_IDEAL INN_IDEAL FINISHED
-+ mode=0 forced_trim=0
++ mode=0 argument=0
 
 * clock through a kit clock buffer
 xclock_buffer CLOCK_IN 0 0 VDD VDD clock sky130_fd_sc_hd__clkbuf_2
 
-* mode and forced trim pins
+* mode and argument pins
 vmode2        mode2        0 {floor(mode/4)}
 vmode1        mode1        0 {floor(mode/2)-2*floor(mode/4)}
 vmode0        mode0        0 {mode-2*floor(mode/2)}
-vforced4     forced4     0 {floor(forced_trim/16)-2*floor(forced_trim/32)}
-vforced3     forced3     0 {floor(forced_trim/8)-2*floor(forced_trim/16)}
-vforced2     forced2     0 {floor(forced_trim/4)-2*floor(forced_trim/8)}
-vforced1     forced1     0 {floor(forced_trim/2)-2*floor(forced_trim/4)}
-vforced0     forced0     0 {floor(forced_trim/1)-2*floor(forced_trim/2)}
+vargument4   argument4   0 {floor(argument/16)-2*floor(argument/32)}
+vargument3   argument3   0 {floor(argument/8)-2*floor(argument/16)}
+vargument2   argument2   0 {floor(argument/4)-2*floor(argument/8)}
+vargument1   argument1   0 {floor(argument/2)-2*floor(argument/4)}
+vargument0   argument0   0 {floor(argument/1)-2*floor(argument/2)}
 
 * controller and tester
-abridge_in [clock RESET_IN CMP mode2 mode1 mode0 forced4 forced3 forced2 forced1 forced0]
-+ [d_clock d_reset_in d_cmp d_mode2 d_mode1 d_mode0 d_forced4 d_forced3 d_forced2 d_forced1 d_forced0] bridge_in
+abridge_in [clock RESET_IN CMP mode2 mode1 mode0 argument4 argument3 argument2 argument1 argument0]
++ [d_clock d_reset_in d_cmp d_mode2 d_mode1 d_mode0 d_argument4 d_argument3 d_argument2 d_argument1 d_argument0] bridge_in
 .model bridge_in adc_bridge(in_low=0.5 in_high=0.5)
-acontrol [d_clock d_reset_in d_cmp d_mode2 d_mode1 d_mode0 d_forced4 d_forced3 d_forced2 d_forced1 d_forced0]
+acontrol [d_clock d_reset_in d_cmp d_mode2 d_mode1 d_mode0 d_argument4 d_argument3 d_argument2 d_argument1 d_argument0]
 + [d_track d_eq d_cmpclk d_up8 d_up7 d_up6 d_up5 d_up4 d_up3 d_up2 d_up1 d_up0
 + d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0

@@ -3,8 +3,8 @@ BRASA power at 100 kS/s
 * power.sp    Supply and reference power over whole conversions
 * ----------------------------------------------------------------------
 
-.param bench_mode=4 bench_trim=0
-.include brasa_steady.spice
+.param bench_mode=4 bench_argument=0
+.include brasa_sources.spice
 
 * Idle current is taken from the transient, not an operating point,
 * because a failed operating point leaves the latch metastable.

@@ -3,8 +3,8 @@ BRASA rail telemetry after trim
 * telemetry.sp    Eight DC inputs after the tester trim search
 * ----------------------------------------------------------------------
 
-.param bench_mode=0 bench_trim=0
-.include brasa_steady.spice
+.param bench_mode=0 bench_argument=0
+.include brasa_sources.spice
 
 .control
 set num_threads=1

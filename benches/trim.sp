@@ -3,8 +3,8 @@ BRASA production trim
 * trim.sp    Offset before and after the tester trim search
 * ----------------------------------------------------------------------
 
-.param bench_mode=1 bench_trim=0
-.include brasa_steady.spice
+.param bench_mode=1 bench_argument=0
+.include brasa_sources.spice
 
 .control
 set num_threads=1

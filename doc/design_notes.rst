@@ -112,3 +112,82 @@ reset phase while the DAC moves. Large early moves then see another
 effective capacitance than the small late ones. At 10 um2 (W = 5 um,
 L = 2 um), the size the offset budget asks for, the same run at typical
 reads every input on its code, with an error of 0.006 LSB.
+
+4. Front end
+============
+
+4.1 False overstress from trapezoidal ringing
+---------------------------------------------
+
+Trapezoidal integration put false ringing of up to 120 mV on TRACK and
+2.7 V on floating stack nodes, which the oxide figure read as overstress.
+The front-end benches use gear integration with ``reltol=1e-4``.
+
+4.2 Delay inverters kicked their nodes
+--------------------------------------
+
+Long-channel delay inverters (L = 2 um) kicked internal nodes to -0.5 V
+and overshot TRACK. The delay is now a poly RC between minimum-size
+inverters.
+
+4.3 Precharge device above the supply
+-------------------------------------
+
+A precharge NMOS gated by TRACK saw 2.9 V at the start of hold, because its
+drain followed the boosted gate. It now sits behind the gate-discharge
+guard.
+
+4.4 Bootstrap capacitor's bottom plate below ground
+---------------------------------------------------
+
+At the start of track the bootstrap capacitor charged the switch gate while
+its bottom plate still floated, which pulled that plate to -0.4 V and
+overstressed the kick and lift devices. The gate is now precharged from VDD
+first, the capacitor is connected about 1.5 ns later, and the lift device
+is cascoded.
+
+4.5 Base reset fired at hold for high inputs
+--------------------------------------------
+
+The reset of the bootstrap capacitor's bottom plate, gated by the pass
+gate, fired at the start of hold for high inputs while the switch was still
+on, and cost 1 LSB of sampling error. It is now gated by a delayed hold.
+
+4.6 Cross-current at the start of hold
+--------------------------------------
+
+Current through the pass PMOS at the start of hold disturbed the top plate.
+The pass device was made weaker, the gate discharge stronger, and the
+follower weaker.
+
+4.7 Pull-up leakage at ff_hot
+-----------------------------
+
+The pull-up on the pass gate leaked 100 nA at ff_hot and moved the tracked
+input by 1 mV. It is now W = 0.6 um, L = 0.3 um.
+
+4.8 Stiff source overstressed the switch at power-up
+----------------------------------------------------
+
+A 1.2 V step onto a 0 V top plate from a 10 Ohm source drove the switch's
+gate to 1.03 VDD above the top plate. A 3.5 x 3.5 um MIM capacitor from
+the gate to VSS now trims the boosted drive to 0.90 to 0.96 VDD, which
+leaves room for the drop across the switch.
+
+4.9 Slow start at ss_cold
+-------------------------
+
+At ss_cold the gate drive was only 0.18 VDD 100 ns into track. The kick
+device is a low-threshold PMOS; at W = 1 um it leaked 1.3 uA at ff_hot, so
+it is W = 0.5 um, L = 0.5 um (the shortest low-threshold PMOS length with a
+model is 0.35 um).
+
+4.10 Switching kicks past the rails
+-----------------------------------
+
+The oxide figure stays at 1.002 to 1.003 VDD at every corner, against a
+limit of 1.0. The bootstrapped switch itself stays at or below 0.99 VDD,
+also with the 10 Ohm source. What remains is a few mV of switching kick
+past the rails on devices that see the full supply by design (inverters,
+the base reset, the charge PMOS), and the kit buffer on TRACK and EQ, which
+overshoots its own rail by 21 mV. The row stays open.

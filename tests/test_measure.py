@@ -140,12 +140,13 @@ def test_overrange_flag_sees_a_clipped_code_missing(tmp_path):
 # Tester procedures in Icarus against a linear converter
 # ----------------------------------------------------------------------
 
-def run_tester(folder, mode, offset, gain=1.0, step=0.7):
+def run_tester(folder, mode, offset, gain=1.0, step=0.7, argument=0):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
     sources = [ROOT / "benches/logic/brasa_tester.sv", ROOT / "tests/logic/converter_stub.sv", ROOT / "tests/logic/tester_tb.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", "tester.vvp", f"-Ptester_tb.MODE={mode}", f"-Ptester_tb.OFFSET_LSB={offset}",
-                    f"-Ptester_tb.GAIN={gain}", f"-Ptester_tb.TRIM_STEP={step}", *map(str, sources)], cwd=folder, check=True)
+                    f"-Ptester_tb.GAIN={gain}", f"-Ptester_tb.TRIM_STEP={step}", f"-Ptester_tb.FORCED={argument}",
+                    *map(str, sources)], cwd=folder, check=True)
     subprocess.run(["vvp", "-n", "tester.vvp"], cwd=folder, check=True, capture_output=True)
     return measure.read_records(folder / "conversions.log")
 
@@ -177,11 +178,17 @@ def test_telemetry_procedure_on_a_linear_converter(tmp_path, offset, gain):
 # Start-up
 # ----------------------------------------------------------------------
 
-def test_startup_procedure_logs_both_power_ups(tmp_path):
-    records = run_tester(tmp_path, STARTUP, 0.4)
-    assert measure.startup(records, ["startup_high", "startup_low"]) == 0
-    assert [item.code for item in measure.of_phase(records, "startup_high")] == [983] * 4
-    assert [item.code for item in measure.of_phase(records, "startup_low")] == [40] * 4
+@pytest.mark.parametrize("argument, phase, code", [(0, "startup_high", 983), (1, "startup_low", 40)])
+def test_startup_procedure_takes_its_input(tmp_path, argument, phase, code):
+    records = run_tester(tmp_path, STARTUP, 0.4, argument=argument)
+    assert measure.startup(records, [phase]) == 0
+    assert [item.code for item in records.conversions] == [code] * 4
+
+
+def test_offset_procedure_keeps_the_given_trim(tmp_path):
+    records = run_tester(tmp_path, OFFSET, 3.0, argument=4)
+    assert {item.trim for item in records.conversions} == {4}
+    assert measure.offset_lsb(records, "after") == pytest.approx(3.0 - 4 * 0.7, abs=1 / 16)
 
 
 @pytest.mark.parametrize("first, settled, expected", [(983, 983, 0), (973, 983, 10), (45, 40, 5)])

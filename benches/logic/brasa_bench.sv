@@ -17,12 +17,12 @@ module brasa_bench (
   logic        rst_n;
   logic        cmp;
   logic [2:0]  mode;
-  logic [4:0]  forced_trim;
+  logic [4:0]  argument;
   logic [4:0]  trim;
   logic [16:0] input_word;
   logic        finished;
 
-  assign {clk, rst_n, cmp, mode, forced_trim} = in_vector;
+  assign {clk, rst_n, cmp, mode, argument} = in_vector;
 
   brasa_sar_cosim controller (
       .in_vector ({clk, rst_n, cmp}),
@@ -35,7 +35,7 @@ module brasa_bench (
       .done       (out_vector[0]),
       .dout       (out_vector[10:1]),
       .mode       (mode),
-      .forced_trim(forced_trim),
+      .argument(argument),
       .trim       (trim),
       .input_word (input_word),
       .finished   (finished)

@@ -12,7 +12,7 @@ module brasa_tester (
     input  logic        done,
     input  logic [9:0]  dout,
     input  logic [2:0]  mode,
-    input  logic [4:0]  forced_trim,
+    input  logic [4:0]  argument,
     output logic [4:0]  trim,
     output logic [16:0] input_word,
     output logic        finished
@@ -178,20 +178,17 @@ module brasa_tester (
   // Start-up
   // ----------------------------------------------------------------------
 
-  // Two power-ups, each with a reset held through the supply ramp; the
-  // first conversion after each is compared with the ones that follow.
+  // One power-up with reset held through the supply ramp; the first
+  // conversion is compared with the ones that follow. Argument bit 0
+  // chooses the input of code 983 (0) or of code 40 (1).
   task automatic run_startup();
     int code;
-    for (int power_up = 0; power_up < 2; power_up++) begin
-      input_units = power_up == 0 ? UNITS_PER_LSB * (983 - MIDSCALE) + UNITS_PER_LSB / 2
-                                  : UNITS_PER_LSB * (40 - MIDSCALE) + UNITS_PER_LSB / 2;
-      input_word  = 17'(input_units + WORD_OFFSET);
-      if (power_up == 1) begin
-        @(negedge rst_n);
-        @(posedge rst_n);
-      end
-      repeat (4) convert(power_up == 0 ? "startup_high" : "startup_low", input_units, code);
-    end
+    string phase;
+    phase       = argument[0] ? "startup_low" : "startup_high";
+    input_units = argument[0] ? UNITS_PER_LSB * (40 - MIDSCALE) + UNITS_PER_LSB / 2
+                              : UNITS_PER_LSB * (983 - MIDSCALE) + UNITS_PER_LSB / 2;
+    input_word  = 17'(input_units + WORD_OFFSET);
+    repeat (4) convert(phase, input_units, code);
   endtask
 
   // ----------------------------------------------------------------------
@@ -208,18 +205,19 @@ module brasa_tester (
     input_word  = 17'(WORD_OFFSET);
     finished    = 1'b0;
 
-    // The mode pins are read once reset is released.
-    @(posedge rst_n);
+    // The mode pins are read as soon as they are known, so a start-up
+    // input is in place through the supply ramp.
+    while ($isunknown(mode) || $isunknown(argument))
+      @(mode or argument);
     chosen = mode;
-    if ($isunknown(chosen))
-      $fdisplay(log_file, "error=mode unknown");
 
     if (chosen == STARTUP) begin
       run_startup();
     end else begin
       // The first conversion after reset is discarded.
       if (chosen == OFFSET)
-        trim = forced_trim;
+        trim = argument;
+      @(posedge rst_n);
       @(posedge done);
       done_time = $realtime;
       @(negedge clk);

@@ -30,19 +30,14 @@ module tester_tb;
       .done       (done),
       .dout       (dout),
       .mode       (3'(MODE)),
-      .forced_trim(5'(FORCED)),
+      .argument(5'(FORCED)),
       .trim       (trim),
       .input_word (input_word),
       .finished   (finished)
   );
 
-  initial begin
+  initial
     #2000 rst_n = 1'b1;
-    if (MODE == 5) begin
-      #200us rst_n = 1'b0;
-      #20us rst_n = 1'b1;
-    end
-  end
 
   initial begin
     fork
