@@ -191,3 +191,25 @@ also with the 10 Ohm source. What remains is a few mV of switching kick
 past the rails on devices that see the full supply by design (inverters,
 the base reset, the charge PMOS), and the kit buffer on TRACK and EQ, which
 overshoots its own rail by 21 mV. The row stays open.
+
+2.6 Decision errors at -40 C (open)
+-----------------------------------
+
+At -40 C the converter's codes near a transition are not monotonic in the
+input. The sign-off run read a telemetry error of 3.96 LSB at ss_cold, and
+one drift run at tt and -40 C could not bracket its 511 to 512 transition.
+In that drift run (tt, -40 C, mismatch sample 2, trim code 18) the top
+plates were read 5 ns before each CMPCLK edge. Residuals of +0.03, +0.99
+and +0.99 LSB were decided low and +1.97 and +2.02 LSB high, which puts
+the trip point near +1.4 LSB as the trim code intends, but a residual of
+-1.95 LSB was then decided high, an error of about 3.3 LSB. The DAC had
+settled, and the kickback at the edge was -0.6 LSB on that decision as on
+the others. The comparator decides in about 5 ns at this corner, so its
+preamplifier gain before regeneration is small. The cause is not found
+yet. Holding the StrongARM tail node low through reset, so that the input
+gates see the same state before every decision, was tried in a copy of the
+design and did not remove the error (the zero-input codes of the trim
+search at ss_cold still read 513, 509 and 514 with unchanged settings).
+The comparator bench's bisection settles on a single trip point at every
+corner and does not show the error. The telemetry row at the cold corner
+and the drift row stay open.
