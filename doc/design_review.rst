@@ -133,6 +133,7 @@ The findings and their covers are listed in the following table.
      - serious
      - TRIM[4] = 1 raises the 511 to 512 transition voltage; the
        comparator and the tester procedure follow it.
-     - Comparator bench, project row ``trim_polarity``; tester tests in
+     - Comparator bench, project rows ``trim_raise`` and ``trim_lower``;
+       tester tests in
        ``tests/test_measure.py`` for both signs; model against transistors
        at a large trim code of each sign: *pending* with the model.
