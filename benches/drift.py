@@ -21,7 +21,7 @@ def main():
         wanted = float(os.environ["SIGNOFF_TEMP"])
         if abs(trimmed_at - TRIM_TEMPERATURE) > 0.01 or abs(run_at - wanted) > 0.01:
             raise measure.MeasureError(f"the stages ran at {trimmed_at:g} C and {run_at:g} C, not {TRIM_TEMPERATURE} C and {wanted:g} C")
-        offset = measure.offset_lsb(records, "after")
+        offset, spread = measure.offset_and_spread(records, "after")
     except measure.MeasureError as error:
         print(f"Error: {error}")
         return 1
@@ -29,6 +29,7 @@ def main():
     print(f"temperature_trim = {trimmed_at:g}")
     print(f"temperature_run = {run_at:g}")
     print(f"offset_lsb = {offset:.6g}")
+    print(f"offset_spread_lsb = {spread:.6g}")
     return 0
 
 

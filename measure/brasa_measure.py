@@ -81,24 +81,39 @@ def of_phase(records, *phases):
 # Transitions
 # ----------------------------------------------------------------------
 
-def transition(conversions, target, resolution):
-    """Input in LSB at which the code reaches target: the middle of the
-    tightest bracket, which must be no wider than resolution."""
+def transition_and_spread(conversions, target, resolution):
+    """Input in LSB at which the code reaches target, and the width over
+    which the codes disagree with a single transition there.
+
+    Where the codes are monotonic this is the middle of the tightest
+    bracket, which must be no wider than resolution, and the spread is 0.
+    Where an input gave the target code or above while a higher input gave
+    less, the transition is the middle of the span between the lowest input
+    at or above and the highest input below, and the spread is that span."""
     below = [item.input_lsb for item in conversions if item.code < target]
     above = [item.input_lsb for item in conversions if item.code >= target]
     if not below or not above:
         raise MeasureError(f"the transition into code {target} is not bracketed")
     low, high = max(below), min(above)
     if low >= high:
-        raise MeasureError(f"the code is not monotonic around {target}: {low:g} LSB is below it, {high:g} LSB above")
+        return (low + high) / 2, low - high
     if high - low > resolution + 1e-9:
         raise MeasureError(f"the transition into code {target} is bracketed only to {high - low:g} LSB")
-    return (low + high) / 2
+    return (low + high) / 2, 0.0
+
+
+def transition(conversions, target, resolution):
+    return transition_and_spread(conversions, target, resolution)[0]
+
+
+def offset_and_spread(records, phase):
+    """Differential input of the 511 to 512 transition, and the width over
+    which the codes around it disagree."""
+    return transition_and_spread(of_phase(records, phase), MIDSCALE, OFFSET_RESOLUTION_LSB)
 
 
 def offset_lsb(records, phase):
-    """Differential input of the 511 to 512 transition."""
-    return transition(of_phase(records, phase), MIDSCALE, OFFSET_RESOLUTION_LSB)
+    return offset_and_spread(records, phase)[0]
 
 
 # ----------------------------------------------------------------------
@@ -106,14 +121,17 @@ def offset_lsb(records, phase):
 # ----------------------------------------------------------------------
 
 def code_centre(conversions, code):
-    return (transition(conversions, code, CENTRE_RESOLUTION_LSB) + transition(conversions, code + 1, CENTRE_RESOLUTION_LSB)) / 2
+    """Middle of the code's two transitions, and the larger spread of the two."""
+    (first, first_spread), (second, second_spread) = (
+        transition_and_spread(conversions, edge, CENTRE_RESOLUTION_LSB) for edge in (code, code + 1))
+    return (first + second) / 2, max(first_spread, second_spread)
 
 
 def telemetry(records):
     """Error of each telemetry input from the line through the two
     outermost code centres, and that line's slope against the ideal."""
     edges = of_phase(records, "edge")
-    low_centre, high_centre = code_centre(edges, LOW_CODE), code_centre(edges, HIGH_CODE)
+    (low_centre, low_spread), (high_centre, high_spread) = code_centre(edges, LOW_CODE), code_centre(edges, HIGH_CODE)
     if high_centre <= low_centre:
         raise MeasureError("the outermost code centres are in the wrong order")
     slope = (HIGH_CODE - LOW_CODE) / (high_centre - low_centre)
@@ -125,6 +143,7 @@ def telemetry(records):
         "error_lsb": max(abs(error) for error in errors),
         "gain_error_pct": (slope - 1) * 100,
         "inputs": len(inputs),
+        "edge_spread_lsb": max(low_spread, high_spread),
     }
     for name, wanted in (("over", 1023), ("under", 0)):
         figures[f"{name}_code"] = of_phase(records, name)[-1].code
@@ -139,8 +158,10 @@ def telemetry(records):
 def trim_figures(records):
     if len(records.trim_codes) != 1:
         raise MeasureError(f"{len(records.trim_codes)} trim searches in the records, not 1")
-    return {"offset_before_lsb": offset_lsb(records, "before"), "offset_after_lsb": offset_lsb(records, "after"),
-            "trim_code": records.trim_codes[0]}
+    before, before_spread = offset_and_spread(records, "before")
+    after, after_spread = offset_and_spread(records, "after")
+    return {"offset_before_lsb": before, "offset_after_lsb": after, "trim_code": records.trim_codes[0],
+            "offset_spread_lsb": max(before_spread, after_spread)}
 
 
 def trim_code(records):
@@ -235,7 +256,8 @@ def main(argv=None):
         elif args.figure == "trim_code":
             print(trim_code(records))
         elif args.figure == "offset":
-            show({"offset_lsb": offset_lsb(records, "after")})
+            offset, spread = offset_and_spread(records, "after")
+            show({"offset_lsb": offset, "offset_spread_lsb": spread})
         elif args.figure == "startup":
             phases = sorted({item.phase for item in records.conversions if item.phase.startswith("startup")})
             show({"error_lsb": startup(records, phases) if phases else startup(records, ["startup"])})

@@ -84,9 +84,24 @@ def test_transition_sign_follows_the_input():
     assert measure.transition(conversions_of(pairs), 512, 1 / 16) == pytest.approx(-0.275)
 
 
+@pytest.mark.parametrize("pairs", [
+    [(-1.0, 510), (0.0, 512), (0.1, 512), (0.5, 511), (0.7, 511), (2.0, 513)],
+    [(2.0, 513), (0.7, 511), (0.5, 511), (0.1, 512), (0.0, 512), (-1.0, 510)],
+])
+def test_codes_that_disagree_give_the_middle_and_the_spread(pairs):
+    # 0.0 LSB reads 512 while 0.7 LSB reads 511: the codes disagree over 0.7 LSB.
+    value, spread = measure.transition_and_spread(conversions_of(pairs), 512, 1 / 16)
+    assert value == pytest.approx(0.35)
+    assert spread == pytest.approx(0.7)
+
+
+def test_monotonic_codes_have_no_spread():
+    value, spread = measure.transition_and_spread(conversions_of([(-0.25, 512), (-0.3, 511)]), 512, 1 / 16)
+    assert (value, spread) == (pytest.approx(-0.275), 0.0)
+
+
 @pytest.mark.parametrize("pairs, words", [
     ([(0.0, 512), (0.5, 513)], "not bracketed"),
-    ([(0.0, 512), (0.05, 511)], "not monotonic"),
     ([(0.0, 511), (0.5, 512)], "bracketed only"),
 ])
 def test_transition_refuses_what_it_cannot_place(pairs, words):
