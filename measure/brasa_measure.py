@@ -102,18 +102,10 @@ def transition_and_spread(conversions, target, resolution):
     return (low + high) / 2, 0.0
 
 
-def transition(conversions, target, resolution):
-    return transition_and_spread(conversions, target, resolution)[0]
-
-
 def offset_and_spread(records, phase):
     """Differential input of the 511 to 512 transition, and the width over
     which the codes around it disagree."""
     return transition_and_spread(of_phase(records, phase), MIDSCALE, OFFSET_RESOLUTION_LSB)
-
-
-def offset_lsb(records, phase):
-    return offset_and_spread(records, phase)[0]
 
 
 # ----------------------------------------------------------------------

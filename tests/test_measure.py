@@ -76,12 +76,12 @@ def conversions_of(pairs):
     [(0.0, 511), (0.2, 511), (0.3125, 512), (0.25, 512), (-1.0, 510)],
 ])
 def test_transition_is_the_tightest_bracket(pairs):
-    assert measure.transition(conversions_of(pairs), 512, 1 / 16) == pytest.approx(0.225)
+    assert measure.transition_and_spread(conversions_of(pairs), 512, 1 / 16)[0] == pytest.approx(0.225)
 
 
 def test_transition_sign_follows_the_input():
     pairs = [(-0.25, 512), (-0.3, 511)]
-    assert measure.transition(conversions_of(pairs), 512, 1 / 16) == pytest.approx(-0.275)
+    assert measure.transition_and_spread(conversions_of(pairs), 512, 1 / 16)[0] == pytest.approx(-0.275)
 
 
 @pytest.mark.parametrize("pairs", [
@@ -106,7 +106,7 @@ def test_monotonic_codes_have_no_spread():
 ])
 def test_transition_refuses_what_it_cannot_place(pairs, words):
     with pytest.raises(measure.MeasureError, match=words):
-        measure.transition(conversions_of(pairs), 512, 1 / 16)
+        measure.transition_and_spread(conversions_of(pairs), 512, 1 / 16)
 
 
 # ----------------------------------------------------------------------
@@ -203,7 +203,7 @@ def test_startup_procedure_takes_its_input(tmp_path, argument, phase, code):
 def test_offset_procedure_keeps_the_given_trim(tmp_path):
     records = run_tester(tmp_path, OFFSET, 3.0, argument=4)
     assert {item.trim for item in records.conversions} == {4}
-    assert measure.offset_lsb(records, "after") == pytest.approx(3.0 - 4 * 0.7, abs=1 / 16)
+    assert measure.offset_and_spread(records, "after")[0] == pytest.approx(3.0 - 4 * 0.7, abs=1 / 16)
 
 
 @pytest.mark.parametrize("first, settled, expected", [(983, 983, 0), (973, 983, 10), (45, 40, 5)])
