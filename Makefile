@@ -20,12 +20,6 @@ netlist: $(NETLISTS)
 cells/brasa_cdac_array.sch: scripts/make_cdac_array.py
 	python3 $< > $@
 
-cells/brasa_comparator.sch: scripts/make_comparator.py
-	python3 $< > $@
-
-cells/brasa_frontend.sch: scripts/make_frontend.py
-	python3 $< > $@
-
 # xschem needs a .xschem folder in HOME, and runs started together can
 # fail without it.
 $(BUILD)/netlist/%.spice: cells/%.sch

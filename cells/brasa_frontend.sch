@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 brasa_frontend.sch    Bootstrapped sampling switches and equaliser
 ------------------------------------------------------------} -400 -200 0 0 0.3 0.3 {}
-T {Typed out by scripts/make_frontend.py.} -400 -80 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=VINP}

@@ -103,8 +103,8 @@ The following table lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: brasa_frontend, brasa_comparator, brasa_cdac_array, brasa_dac_driver |
-| `scripts/` | scripts that type out the front-end, comparator and array schematics |
+| `cells/` | xschem leaf cells: brasa_frontend, brasa_comparator and brasa_dac_driver drawn by hand, brasa_cdac_array typed out by its script |
+| `scripts/` | script that types out the regular array schematic |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`) |
