@@ -8,7 +8,7 @@
 .include ../spice/brasa_core.spice
 
 .subckt brasa_converter VDD VREF CLOCK_IN RESET_IN VINP VINN INP_IDEAL INN_IDEAL FINISHED
-+ mode=0 argument=0
++ mode=0 argument=0 common=0.6 offset=0
 
 * clock through a kit clock buffer
 xclock_buffer CLOCK_IN 0 0 VDD VDD clock sky130_fd_sc_hd__clkbuf_2
@@ -46,15 +46,16 @@ abridge_word [d_word16 d_word15 d_word14 d_word13 d_word12 d_word11 d_word10 d_w
 + [word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 FINISHED] bridge_word
 .model bridge_word dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* ideal input levels, 1/64 LSB a count about a 0.6 V common mode
+* ideal input levels, 1/64 LSB a count about the common mode, plus a
+* differential offset in volts
 bdifference difference 0 v = {2.4/1024/64} * (
 + v(word16)*65536 + v(word15)*32768 + v(word14)*16384 + v(word13)*8192 + v(word12)*4096 +
 + v(word11)*2048 + v(word10)*1024 + v(word9)*512 + v(word8)*256 + v(word7)*128 +
 + v(word6)*64 + v(word5)*32 + v(word4)*16 + v(word3)*8 + v(word2)*4 +
 + v(word1)*2 + v(word0)*1
 + - 65536)
-binput_p INP_IDEAL 0 v = 0.6 + 0.5 * v(difference)
-binput_n INN_IDEAL 0 v = 0.6 - 0.5 * v(difference)
+binput_p INP_IDEAL 0 v = {common} + 0.5 * (v(difference) + {offset})
+binput_n INN_IDEAL 0 v = {common} - 0.5 * (v(difference) + {offset})
 
 * converter core
 xcore VDD 0 VREF VINP VINN track eq cmpclk

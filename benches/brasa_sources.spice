@@ -4,7 +4,16 @@
 
 .include brasa_converter.spice
 
+* Integration accuracy for every converter bench. At the default reltol
+* of 1e-3 a step can cross the start of regeneration and the latch lands
+* on the wrong side at -40 C; the convergence bench reruns at tenfold
+* tighter settings to show that this one decides by the circuit.
+.options reltol=1e-4
+
 .param period = {1 / 1.4e6}
+
+* input common mode and added differential offset, volts
+.param input_common = 0.6 input_offset = 0
 
 * The supplies may ramp from supply_start; reset is released at release.
 .param supply_start = {vdd} reference_start = {vref}
@@ -27,4 +36,4 @@ rinput_p inp_ideal vinp 5k
 rinput_n inn_ideal vinn 5k
 
 xconverter vdd vref clock_in reset_n vinp vinn inp_ideal inn_ideal finished
-+ brasa_converter mode={bench_mode} argument={bench_argument}
++ brasa_converter mode={bench_mode} argument={bench_argument} common={input_common} offset={input_offset}

@@ -24,17 +24,18 @@ rtemperature sensed 0 1meg
 
 .control
 set num_threads=1
+{options}
 {temperature}
 save v(finished) v(sensed)
 stop when v(finished) > 0.5
-tran 10n {stop}
+tran 10n {stop} {limit}
 meas tran temperature find v(sensed) at=1u
 .endc
 .end
 """
 
 
-def run_stage(title, stage, parameters, stop="300u", temperature=""):
+def run_stage(title, stage, parameters, stop="300u", temperature="", options="", step_limit=""):
     """Run one stage in a folder of its own under $SIGNOFF_DIR, on the
     header and netlist that signoff gave, and return its records and the
     circuit temperature that it ran at. Stages of one bench share the
@@ -50,6 +51,7 @@ def run_stage(title, stage, parameters, stop="300u", temperature=""):
     deck = place / f"{stage}.sp"
     deck.write_text(DECK.format(title=title, stage=stage, header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stop=stop, temperature=temperature,
+                                options=options, limit=f"0 {step_limit}" if step_limit else "",
                                 parameters=" ".join(f"{name}={value}" for name, value in parameters.items())))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True)
     (place / f"{stage}.log").write_text(done.stdout + done.stderr)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import brasa_measure as measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-TELEMETRY, TRIM, SEARCH, OFFSET, FREE, STARTUP = range(6)
+TELEMETRY, TRIM, SEARCH, OFFSET, FREE, STARTUP, CONVERGE = range(7)
 
 
 def write_log(folder, lines, end=True):
@@ -215,6 +215,47 @@ def test_startup_difference(tmp_path, first, settled, expected):
 def test_startup_needs_a_settled_code(tmp_path):
     with pytest.raises(measure.MeasureError, match="fewer than"):
         measure.startup(measure.read_records(write_log(tmp_path, [record("startup", 0, 3)] * 2)), ["startup"])
+
+
+# ----------------------------------------------------------------------
+# Convergence
+# ----------------------------------------------------------------------
+
+def converge_records(folder, codes):
+    lines = [record("converge", -100 + 1 / 16 + index / 8, code) for index, code in enumerate(codes)]
+    folder.mkdir()
+    return measure.read_records(write_log(folder, lines))
+
+
+@pytest.mark.parametrize("second, changes", [
+    ([409, 409, 410, 410], 0),
+    ([409, 410, 410, 410], 1),
+    ([410, 409, 409, 410], 2),
+])
+def test_code_changes_count_inputs_that_moved(tmp_path, second, changes):
+    first = converge_records(tmp_path / "first", [409, 409, 410, 410])
+    assert measure.code_changes(first, converge_records(tmp_path / "second", second), "converge") == changes
+    assert measure.code_changes(converge_records(tmp_path / "again", second), first, "converge") == changes
+
+
+def test_code_changes_refuse_runs_of_other_inputs(tmp_path):
+    first = converge_records(tmp_path / "first", [409, 409, 410])
+    with pytest.raises(measure.MeasureError, match="different numbers"):
+        measure.code_changes(first, converge_records(tmp_path / "second", [409, 409]), "converge")
+    lines = [record("converge", -50 + index / 8, 460) for index in range(3)]
+    (tmp_path / "third").mkdir()
+    other = measure.read_records(write_log(tmp_path / "third", lines))
+    with pytest.raises(measure.MeasureError, match="different converge inputs"):
+        measure.code_changes(first, other, "converge")
+
+
+def test_convergence_procedure_crosses_one_transition(tmp_path):
+    records = run_tester(tmp_path, CONVERGE, 0.3, gain=1.1)
+    inputs = [item.input_lsb for item in measure.of_phase(records, "converge")]
+    codes = [item.code for item in measure.of_phase(records, "converge")]
+    assert len(inputs) == 10
+    assert inputs[1] - inputs[0] == pytest.approx(1 / 8)
+    assert codes == sorted(codes) and codes[-1] == codes[0] + 1
 
 
 # ----------------------------------------------------------------------

@@ -28,6 +28,7 @@ module brasa_tester (
   localparam logic [2:0] OFFSET    = 3'd3;
   localparam logic [2:0] FREE      = 3'd4;
   localparam logic [2:0] STARTUP   = 3'd5;
+  localparam logic [2:0] CONVERGE  = 3'd6;
 
   int log_file;
   int conversions;
@@ -174,6 +175,15 @@ module brasa_tester (
     convert("under", -UNITS_PER_LSB * 560, code);
   endtask
 
+  // Ten inputs an eighth of an LSB apart span more than one code at up to
+  // 12 % gain error, so one of them lies within 1/16 LSB of a transition
+  // and its late decisions see residuals near zero.
+  task automatic run_convergence();
+    int code;
+    for (int index = 0; index < 10; index++)
+      convert("converge", -100 * UNITS_PER_LSB + UNITS_PER_LSB / 16 + index * UNITS_PER_LSB / 8, code);
+  endtask
+
   // ----------------------------------------------------------------------
   // Start-up
   // ----------------------------------------------------------------------
@@ -232,6 +242,7 @@ module brasa_tester (
         SEARCH: search_trim();
         OFFSET: measure_offset("after");
         FREE: repeat (6) convert("free", 0, code);
+        CONVERGE: run_convergence();
         default: $fdisplay(log_file, "error=unknown mode %0d", chosen);
       endcase
     end
