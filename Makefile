@@ -47,7 +47,7 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion signoff
+.PHONY: cosim test logic-test python-packages conversion signoff drift-span
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
@@ -70,6 +70,17 @@ conversion: netlist cosim
 	-signoff sim signoff/brasa.toml power --corner tt
 	grep -q "^end conversions" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
+
+# Drift of a part trimmed far into its span: the drift procedure on two
+# mismatch samples with three comparator sigmas (9.3 mV, from the
+# comparator bench) and with minus the span's own width (25 mV) added at
+# the input. Too long for CI; its figures go into the design notes.
+DRIFT_SPAN_OFFSETS := 0.0093,-0.025
+
+drift-span: netlist cosim
+	signoff sim signoff/brasa.toml drift --corner tt --samples 2 -j 4 \
+	    --at input_offset=$(DRIFT_SPAN_OFFSETS) --out $(BUILD)/drift_span
+	cat $(BUILD)/drift_span/spec/table.md
 
 signoff: netlist cosim
 	@for config in $(CONFIGS); do \

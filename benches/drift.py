@@ -13,11 +13,14 @@ TRIM_TEMPERATURE = 27
 
 
 def main():
+    # A differential offset added at the input (volts, from --at
+    # input_offset) drives the trim search towards the end of its span.
+    added = {"input_offset": float(os.environ.get("SIGNOFF_INPUT_OFFSET", "0"))}
     try:
-        records, trimmed_at = run_stage("offset drift", "search", {"bench_mode": SEARCH, "bench_argument": 0},
+        records, trimmed_at = run_stage("offset drift", "search", {"bench_mode": SEARCH, "bench_argument": 0} | added,
                                         temperature=f"option temp={TRIM_TEMPERATURE}")
         code = measure.trim_code(records)
-        records, run_at = run_stage("offset drift", "offset", {"bench_mode": OFFSET, "bench_argument": code})
+        records, run_at = run_stage("offset drift", "offset", {"bench_mode": OFFSET, "bench_argument": code} | added)
         wanted = float(os.environ["SIGNOFF_TEMP"])
         if abs(trimmed_at - TRIM_TEMPERATURE) > 0.01 or abs(run_at - wanted) > 0.01:
             raise measure.MeasureError(f"the stages ran at {trimmed_at:g} C and {run_at:g} C, not {TRIM_TEMPERATURE} C and {wanted:g} C")

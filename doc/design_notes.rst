@@ -116,30 +116,142 @@ effective capacitance than the small late ones. At 10 um2 (W = 5 um,
 L = 2 um), the size the offset budget asks for, the same run at typical
 reads every input on its code, with an error of 0.006 LSB.
 
-2.6 Decision errors at -40 C (open)
------------------------------------
+2.6 Decision errors at -40 C
+----------------------------
 
-At -40 C the converter's codes near a transition are not monotonic in the
-input. In the sign-off run of 2026-12-24 on the schematics, the codes
+At -40 C the converter's codes near a transition were not monotonic in
+the input. In the sign-off run of 2026-12-24 on the schematics, the codes
 around the 40 to 41 transition at ss_cold disagreed over 1.8 LSB and the
-telemetry error was 3.28 LSB, against 3 LSB, and at tt and -40 C the codes
-of mismatch sample 3 around 511 to 512 disagreed over 0.70 LSB.
-In that drift run (tt, -40 C, mismatch sample 2, trim code 18) the top
-plates were read 5 ns before each CMPCLK edge. Residuals of +0.03, +0.99
-and +0.99 LSB were decided low and +1.97 and +2.02 LSB high, which puts
-the trip point near +1.4 LSB as the trim code intends, but a residual of
--1.95 LSB was then decided high, an error of about 3.3 LSB. The DAC had
-settled, and the kickback at the edge was -0.6 LSB on that decision as on
-the others. The comparator decides in about 5 ns at this corner, so its
-preamplifier gain before regeneration is small. The cause is not found
-yet. Holding the StrongARM tail node low through reset, so that the input
-gates see the same state before every decision, was tried in a copy of the
-design and did not remove the error (the zero-input codes of the trim
-search at ss_cold still read 513, 509 and 514 with unchanged settings).
-The comparator bench's bisection settles on a single trip point at every
-corner and does not show the error. The telemetry row at the cold corner
-stays open. The drift row is met, with the offset of sample 3 at -40 C read
-as the middle of the span where its codes disagree (note 1.6).
+telemetry error was 3.28 LSB, against 3 LSB. A residual of -1.95 LSB was
+decided high at tt and -40 C, and holding the StrongARM tail low through
+reset did not remove the error.
+
+The cause is the simulator's step control, not the circuit. At the default
+reltol of 1e-3 and a 10 ns maximum step, the trapezoidal rule sometimes
+takes one step of 1 to 4 ns across the start of regeneration. For a
+growing exponential a step of more than twice its time constant changes
+the sign of the result, so the latch lands on the wrong side. The
+converter benches now run at reltol 1e-4 (``benches/brasa_sources.spice``),
+and the convergence bench reruns ten inputs an eighth of an LSB apart at
+reltol 1e-5 with a 1 ns maximum step (note 2.7).
+
+2.7 Convergence of the converter benches
+----------------------------------------
+
+Runs of the converter with ten inputs from -99.94 to -98.81 LSB in eighths
+of an LSB (tester mode 6, no mismatch, trim code 0) gave the following
+codes. They were made by hand from the sign-off header of each corner,
+with other runs sharing the machine, so their CPU times are only good as
+ratios.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Case
+     - Settings
+     - Codes
+   * - ss_cold, 0.6 V common mode
+     - reltol 1e-3
+     - 411 409 409 410 410 409 409 412 (eight inputs)
+   * - ss_cold, 0.6 V common mode
+     - reltol 1e-4
+     - 410 at all eight inputs
+   * - ss_cold, 0.6 V common mode
+     - reltol 1e-5, 1 ns step
+     - 410 at the six inputs reached
+   * - tt, 0.7 V common mode
+     - reltol 1e-3
+     - 410 410 409 410 410 410 410 410 (eight inputs)
+   * - tt, 0.7 V common mode
+     - reltol 1e-4
+     - 409 409 410 410 410 410 410 410
+   * - ss_cold, 0.7 V common mode
+     - reltol 1e-4
+     - 409 410 410 410 410 410 410 410 410 411
+   * - ss_cold, 0.7 V common mode
+     - reltol 1e-5, 1 ns step
+     - the same codes at the eight inputs reached
+   * - tt, -40 C, 0.7 V common mode
+     - reltol 1e-4
+     - 409 409 410 410 410 410 410 410 410 410
+   * - tt, -40 C, 0.7 V common mode
+     - reltol 1e-5, 1 ns step
+     - the same codes at the eight inputs reached
+
+At the default setting the codes wander by up to 3 LSB over one LSB of
+input, and at reltol 1e-4 they rise by one code across the span, as a
+linear converter must, and match the tenfold tighter run. For seven
+conversions at ss_cold and zero input the CPU time was 77 s at reltol
+1e-3, 163 s at 1e-4, 246 s at 1e-5 and 206 s with a 1 ns maximum step.
+Breakpoints every 0.5 ns for 45 ns after each falling clock edge, which
+keep the step short only where the latch regenerates, took 172 s at
+reltol 1e-3. Each breakpoint cuts the next step to a tenth of the interval,
+so the windows cost as much as the tighter tolerance everywhere, and the
+benches use reltol 1e-4. At zero input the codes alternate between 511
+and 512 at every setting, because the equalised top plates start each
+conversion at a tie that the previous decision breaks.
+
+2.8 Trim bank on the StrongARM outputs
+--------------------------------------
+
+The trim varactors were moved in a copy of the comparator from the input
+pair's drains (mid_pos, mid_neg) to the StrongARM outputs (out_pos,
+out_neg), and the comparator bench (trim codes -15, 0 and 15, no
+mismatch) was run on the copy. The mean step in LSB is shown in the
+following table, with the bank on the drains for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Bank
+     - tt, -40 C
+     - tt, 27 C
+     - tt, 125 C
+     - ss_cold
+     - ff_hot
+     - Spread
+   * - outputs, W 0.42 um, L 0.15 um
+     -
+     - 0.34
+     -
+     -
+     -
+     -
+   * - outputs, W 0.42 um, L 0.3 um
+     -
+     - 0.59
+     -
+     -
+     -
+     -
+   * - outputs, W 0.5 um, L 0.3 um
+     - 0.39
+     - 0.65
+     - 1.13
+     - 0.19
+     - 1.68
+     - 8.8 times
+   * - drains, W 0.42 um, L 0.3 um
+     - 0.60
+     - 0.73
+     - 0.88
+     - 0.33
+     - 1.14
+     - 3.5 times
+
+On the outputs the step meets the 0.55 to 0.85 LSB window at 27 C, but it
+moves with temperature almost three times as much as on the drains. A part
+trimmed at 27 C to the end of the span (15 steps) would move by
+15 x (1.13 - 0.65) = 7.2 LSB at 125 C from the step alone, against the
+offset drift row of 5 LSB, while the bank on the drains moves it by
+2.3 LSB. A likely reason is that the outputs only start to move once the
+drains have passed the latch PMOS threshold, so a capacitance there acts
+through the latch's own gain, which changes with temperature and corner
+far more than the integration on the 100 fF drain capacitors. The bank stays on the drains,
+and the place of the bank stays on the pending list as a deviation from
+the specification's wording.
 
 3. DAC
 ======
