@@ -159,31 +159,36 @@ ratios.
      - 410 at all eight inputs
    * - ss_cold, 0.6 V common mode
      - reltol 1e-5, 1 ns step
-     - 410 at the six inputs reached
+     - 410 at all eight inputs
    * - tt, 0.7 V common mode
      - reltol 1e-3
      - 410 410 409 410 410 410 410 410 (eight inputs)
    * - tt, 0.7 V common mode
      - reltol 1e-4
      - 409 409 410 410 410 410 410 410
+   * - tt, 0.7 V common mode
+     - reltol 1e-5, 1 ns step
+     - 409 409 410 410 410 410 410 410
    * - ss_cold, 0.7 V common mode
      - reltol 1e-4
      - 409 410 410 410 410 410 410 410 410 411
    * - ss_cold, 0.7 V common mode
      - reltol 1e-5, 1 ns step
-     - the same codes at the eight inputs reached
+     - the same codes at all ten inputs
    * - tt, -40 C, 0.7 V common mode
      - reltol 1e-4
      - 409 409 410 410 410 410 410 410 410 410
    * - tt, -40 C, 0.7 V common mode
      - reltol 1e-5, 1 ns step
-     - the same codes at the eight inputs reached
+     - the same codes at all ten inputs
 
 At the default setting the codes wander by up to 3 LSB over one LSB of
 input, and at reltol 1e-4 they rise by one code across the span, as a
 linear converter must, and match the tenfold tighter run. For seven
 conversions at ss_cold and zero input the CPU time was 77 s at reltol
-1e-3, 163 s at 1e-4, 246 s at 1e-5 and 206 s with a 1 ns maximum step.
+1e-3, 163 s at 1e-4, 246 s at 1e-5 and 206 s with a 1 ns maximum step,
+and the ten conversions at 0.7 V took 243 s at reltol 1e-4 against 682 s
+at reltol 1e-5 with a 1 ns step.
 Breakpoints every 0.5 ns for 45 ns after each falling clock edge, which
 keep the step short only where the latch regenerates, took 172 s at
 reltol 1e-3. Each breakpoint cuts the next step to a tenth of the interval,
