@@ -258,6 +258,50 @@ far more than the integration on the 100 fF drain capacitors. The bank stays on 
 and the place of the bank stays on the pending list as a deviation from
 the specification's wording.
 
+2.9 Drift of a part trimmed far into its span
+---------------------------------------------
+
+The offset drift row is held on three mismatch samples whose trim codes
+are small. ``make drift-span`` runs the same drift procedure on two
+mismatch samples with a differential offset added at the input, so that
+the 27 C trim search ends far into the span. Its run of 2026-12-25 on the
+schematics at tt, with reltol 1e-4, gave the figures in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 25 25
+
+   * - Added offset
+     - Sample
+     - Trim code
+     - Offset at -40 C (LSB)
+     - Offset at 125 C (LSB)
+   * - +9.3 mV (3 sigma)
+     - 1
+     - 19 (+3)
+     - -0.64
+     - +0.66
+   * - +9.3 mV (3 sigma)
+     - 2
+     - 23 (+7)
+     - -1.15
+     - -0.09
+   * - -25 mV
+     - 1
+     - 15 (-15)
+     - +3.10
+     - -0.66
+   * - -25 mV
+     - 2
+     - 11 (-11)
+     - +2.41
+     - -1.55
+
+The worst case is 3.10 LSB at -40 C at the end of the span, inside the
+row's 5 LSB. It follows the fall of the trim step from 0.73 LSB at 27 C to
+0.60 LSB at -40 C (note 2.8): 15 steps lose about 2 LSB of correction.
+
 3. DAC
 ======
 
