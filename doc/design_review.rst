@@ -5,7 +5,8 @@ BRASA design review of the plan
 The plan was reviewed before design work by reading and arithmetic, with
 no simulation. Each finding below keeps its failing case, its severity, the
 fix that the design carries, and the test or run that covers it. Rows C1 to
-C4 come from a second reading of the plan. A cover marked *pending* names a
+C4 come from a second reading of the plan, and rows D1 to D7 from a review
+of the first whole converter, which ran its benches and cases beyond them. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -137,3 +138,59 @@ The findings and their covers are listed in the following table.
        tester tests in
        ``tests/test_measure.py`` for both signs; model against transistors
        at a large trim code of each sign: *pending* with the model.
+   * - D1
+     - At ss_cold and at tt with 0.7 V common mode the converter's codes
+       wander by 2 to 3 LSB at a fixed input, because one 1 to 4 ns step
+       at reltol 1e-3 crosses the start of regeneration.
+     - serious
+     - Converter benches at reltol 1e-4, chosen by a convergence study
+       (design note 2.7).
+     - Project rows ``convergence`` (tt and ss_cold, 0.7 V common mode,
+       codes equal at tenfold tighter settings), ``comparator_hysteresis``
+       (every corner) and ``telemetry_common_mode`` (0.5 and 0.7 V at tt);
+       locked row ``telemetry`` at every corner.
+   * - D2
+     - The oxide figure depends on the crossing of process, supply and
+       passives, and its worst device moves between them (1.0058 VDD at
+       ss, 1.62 V, -40 C with low passives).
+     - serious
+     - The frontend bench prints the device and instant that set the
+       figure; attempts at the cause are kept in the design notes.
+     - Locked row ``oxide_stress`` at every corner; ``make crossings``.
+   * - D3
+     - A start-up stage at 125 C logs a time reversal of the Icarus shim
+       and still passes, because the stage runner read only the exit code.
+     - serious
+     - The stage runner fails on every error line of ngspice, XSPICE or
+       the Icarus shim.
+     - Tests of the stage runner's log scan in ``tests/``.
+   * - D4
+     - The trim step moves 3.5 times across corners, so a part trimmed at
+       27 C far into its span drifts by its code times the change of step.
+     - minor
+     - None needed: the drift procedure with 25 mV added at the input
+       (trim codes 11 and 15) stays within 3.1 LSB (design note 2.9).
+     - ``make drift-span``, recorded in the design notes.
+   * - D5
+     - The trim bank sits on the input pair's drains, while the
+       specification puts it on the comparator's outputs.
+     - minor
+     - None: on the outputs the step moves 8.8 times across corners and
+       would drift a part trimmed to the end of the span by 7.2 LSB at
+       125 C (design note 2.8).
+     - *pending*: the bank's place stands on the pending list.
+   * - D6
+     - Two leaf schematics that are not regular were typed out by
+       scripts.
+     - minor
+     - The comparator and front-end schematics are kept by hand, and
+       their scripts are removed.
+     - The netlist tests in ``tests/test_netlists.py`` on every cell.
+   * - D7
+     - The measurements inside the decks have no known-answer tests.
+     - minor
+     - Each deck's own measurement runs on an ideal stand-in with set
+       figures.
+     - ``tests/test_comparator_deck.py`` and the tests of the dac,
+       sampling and frontend decks.
+
