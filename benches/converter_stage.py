@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import brasa_measure as measure  # noqa: E402
+
+# ngspice exits 0 after most errors, and a step that d_cosim can't take
+# back shows only as a message from XSPICE or the Icarus shim.
+SIMULATOR_ERRORS = re.compile(
+    r"(error|fatal)\b\s*(:|!|\(|on line)|^\s*fatal\b"
+    r"|time is behind vtime|event is in the past|impossible delay"
+    r"|timestep too small|simulation\(s\) aborted|can not be reused",
+    re.IGNORECASE)
 
 DECK = """BRASA {title}, {stage}
 .include {header}
@@ -34,6 +43,11 @@ meas tran temperature find v(sensed) at=1u
 """
 
 
+def simulator_errors(text):
+    """Lines of a simulator log that void its run."""
+    return [line.strip() for line in text.splitlines() if SIMULATOR_ERRORS.search(line)]
+
+
 def run_stage(title, stage, parameters, stop="300u", temperature=""):
     """Run one stage in a folder of its own under $SIGNOFF_DIR, on the
     header and netlist that signoff gave, and return its records and the
@@ -55,6 +69,9 @@ def run_stage(title, stage, parameters, stop="300u", temperature=""):
     (place / f"{stage}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed in stage {stage}, see {place}/{stage}.log")
+    errors = simulator_errors(done.stdout) + simulator_errors(done.stderr)
+    if errors:
+        raise measure.MeasureError(f"stage {stage} logged {len(errors)} simulator errors, see {place}/{stage}.log: {errors[0]}")
     sensed = [line.split("=")[1].split()[0] for line in done.stdout.splitlines() if line.strip().startswith("temperature")]
     if len(sensed) != 1:
         raise measure.MeasureError(f"stage {stage} printed no circuit temperature")
