@@ -87,6 +87,7 @@ xarray_n    topn vref 0
 * is off and its charge has settled.
 
 .csparam held_time = {t1 + window + 100n}
+.csparam step_time = {t1 - half}
 .csparam lsb = {2.4 / 1024}
 
 .control
@@ -97,8 +98,14 @@ let top_difference = v(topp) - v(topn)
 let source_difference = v(inp_source) - v(inn_source)
 meas tran held find top_difference at=$&held_time
 meas tran source find source_difference at=$&held_time
+meas tran source_before find source_difference at=$&step_time
 let error_lsb = abs(held - source) / lsb
-print error_lsb
+
+* Print the error only after a full-scale step, so that a source that
+* never stepped fails the row instead of reading zero.
+if abs(source - source_before) > 2.3
+  print error_lsb
+end
 .endc
 
 .end
