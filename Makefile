@@ -71,6 +71,17 @@ conversion: netlist cosim
 	grep -q "^end conversions" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
 
+# DAC weight errors at fixed mismatch seeds, at tt. Not part of CI: it
+# takes about 35 s of one core a seed.
+WEIGHT_SAMPLES := 10
+WEIGHT_RUNS    := $(BUILD)/weights_mismatch
+
+.PHONY: weights-mismatch
+weights-mismatch: netlist
+	signoff sim benches/weights_mismatch.toml dac -j 2 --samples $(WEIGHT_SAMPLES) --out $(WEIGHT_RUNS)
+	python3 measure/weight_table.py $(WEIGHT_RUNS)/spec/dac > $(WEIGHT_RUNS)/weights.md
+	cat $(WEIGHT_RUNS)/weights.md
+
 signoff: netlist cosim
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -1,6 +1,6 @@
-BRASA DAC side, unit and array capacitance and settling
+BRASA DAC side, unit and array capacitance, weights and settling
 * ----------------------------------------------------------------------
-* dac.sp    DAC unit, array capacitance and settling
+* dac.sp    DAC unit, array capacitance, weights and settling
 * ----------------------------------------------------------------------
 
 .include ../spice/brasa_cdac.spice
@@ -44,6 +44,31 @@ vrise       rise_source 0           pwl(0 {vdd} 2300n {vdd} {2300n+edge} 0)
 rrise       rise_source rise_in     1k
 xrise       rise_in 0 0 vdd vdd     rise_d8b  sky130_fd_sc_hd__buf_2
 
+* Each held-side input from B8A to B1B steps once, 150 ns apart from
+* 3.4 us. A halves fall from VREF and B halves rise to it.
+.subckt step_input OUT VDD start=0 at=1
+vstep       source  0               pwl(0 {start} {at} {start} {at+edge} {vdd-start})
+rstep       source  in              1k
+xbuffer     in 0 0 VDD VDD          OUT       sky130_fd_sc_hd__buf_2
+.ends step_input
+
+xstep8a     held_d8a vdd            step_input start=0     at=3400n
+xstep8b     held_d8b vdd            step_input start={vdd} at=3550n
+xstep7a     held_d7a vdd            step_input start=0     at=3700n
+xstep7b     held_d7b vdd            step_input start={vdd} at=3850n
+xstep6a     held_d6a vdd            step_input start=0     at=4000n
+xstep6b     held_d6b vdd            step_input start={vdd} at=4150n
+xstep5a     held_d5a vdd            step_input start=0     at=4300n
+xstep5b     held_d5b vdd            step_input start={vdd} at=4450n
+xstep4a     held_d4a vdd            step_input start=0     at=4600n
+xstep4b     held_d4b vdd            step_input start={vdd} at=4750n
+xstep3a     held_d3a vdd            step_input start=0     at=4900n
+xstep3b     held_d3b vdd            step_input start={vdd} at=5050n
+xstep2a     held_d2a vdd            step_input start=0     at=5200n
+xstep2b     held_d2b vdd            step_input start={vdd} at=5350n
+xstep1a     held_d1a vdd            step_input start=0     at=5500n
+xstep1b     held_d1b vdd            step_input start={vdd} at=5650n
+
 * ----------------------------------------------------------------------
 * Held side
 * ----------------------------------------------------------------------
@@ -53,8 +78,8 @@ vhold       hold_source 0           pwl(0 0.6 800n 0.6 {800n+edge} 0.7)
 rhold       hold_source top_held    1k
 
 xheld  top_held vref 0
-+      low  high low  high low  high low  high
-+      low  high low  high low  high low  high unit_d0
++      held_d8a held_d8b held_d7a held_d7b held_d6a held_d6b held_d5a held_d5b
++      held_d4a held_d4b held_d3a held_d3b held_d2a held_d2b held_d1a held_d1b unit_d0
 +      brasa_cdac
 
 * ----------------------------------------------------------------------
@@ -79,8 +104,11 @@ ctop_load   top_free    0           60f
 .control
 set num_threads=1
 option reltol=1e-5 abstol=1e-15 chgtol=1e-18
-save v(top_held) v(top_free) v(xheld.b0) v(unit_d0) v(fall_d8a) v(rise_d8b) i(vhold)
-tran 0.2n 3300n 0 0.5n
+save v(top_held) v(top_free) v(unit_d0) v(fall_d8a) v(rise_d8b) i(vhold)
+save v(xheld.b8a) v(xheld.b8b) v(xheld.b7a) v(xheld.b7b) v(xheld.b6a) v(xheld.b6b)
+save v(xheld.b5a) v(xheld.b5b) v(xheld.b4a) v(xheld.b4b) v(xheld.b3a) v(xheld.b3b)
+save v(xheld.b2a) v(xheld.b2b) v(xheld.b1a) v(xheld.b1b) v(xheld.b0)
+tran 0.2n 5800n 0 0.5n
 
 * unit charge from B0
 meas tran q_unit     integ i(vhold)    from=250n  to=750n
@@ -126,6 +154,35 @@ if fall_ns > rise_ns
 end
 let top_step_mv = rise_step * 1e3
 
+* weights of the held side
+* Each capacitor is its charge into the held TOP over its own plate's
+* swing, and its weight is that over the mean unit of the 511 switched
+* units, so a change common to every unit reads as no error. One unit on
+* one side moves the differential top-plate voltage by one LSB, so an
+* error in units is an error in LSB.
+compose ideal values 128 128 64 64 32 32 16 16 8 8 4 4 2 2 1 1
+let capacitance = vector(16)
+let index = 0
+foreach net b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b
+  let step_from = 3370n + index * 150n
+  let step_to = step_from + 150n
+  meas tran q_$net      integ i(vhold)      from=$&step_from to=$&step_to
+  meas tran before_$net find  v(xheld.$net) at=$&step_from
+  meas tran after_$net  find  v(xheld.$net) at=$&step_to
+  let capacitance[index] = q_$net / (after_$net - before_$net)
+  let index = index + 1
+end
+let unit_cap = q_unit / (b0_after - b0_before)
+let mean_unit = (16 * mean(capacitance) + unit_cap) / 511
+let weight_error = capacitance / mean_unit - ideal
+let weight_error_b0_lsb = unit_cap / mean_unit - 1
+let index = 0
+foreach net b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b
+  let weight_error_{$net}_lsb = weight_error[index]
+  let index = index + 1
+end
+let weight_error_lsb = max(vecmax(abs(weight_error)), abs(weight_error_b0_lsb))
+
 print unit_ff
 print array_pf
 print settle_ns
@@ -133,6 +190,12 @@ print settle_tau_ns
 print fall_ns
 print rise_ns
 print top_step_mv
+print weight_error_lsb
+print weight_error_b8a_lsb weight_error_b8b_lsb weight_error_b7a_lsb weight_error_b7b_lsb
+print weight_error_b6a_lsb weight_error_b6b_lsb weight_error_b5a_lsb weight_error_b5b_lsb
+print weight_error_b4a_lsb weight_error_b4b_lsb weight_error_b3a_lsb weight_error_b3b_lsb
+print weight_error_b2a_lsb weight_error_b2b_lsb weight_error_b1a_lsb weight_error_b1b_lsb
+print weight_error_b0_lsb
 .endc
 
 .end
