@@ -108,7 +108,7 @@ def expected_dac(parameters):
 DAC_CASES = [
     {"standin_tau_rise": 10e-9, "standin_tau_fall": 5e-9, "standin_error_b8a": 0.01},
     {"standin_tau_rise": 5e-9, "standin_tau_fall": 10e-9, "standin_error_b8a": -0.01, "standin_error_b6b": 0.05},
-    {"standin_tau_rise": 8e-9, "standin_tau_fall": 8e-9, "standin_error_b0": 0.6},
+    {"standin_tau_rise": 8e-9, "standin_tau_fall": 8e-9, "standin_error_b8a": 0.002, "standin_error_b0": 0.6},
 ]
 
 
@@ -139,8 +139,6 @@ def test_dac_weight_errors(dac_run):
 
 def test_one_percent_on_b8a_reads_its_sign(dac_run):
     parameters, figures = dac_run
-    if "standin_error_b8a" not in parameters:
-        pytest.skip("no error on B8A in this case")
     reading = figures["weight_error_b8a_lsb"]
     assert math.copysign(1, reading) == math.copysign(1, parameters["standin_error_b8a"])
     assert reading == pytest.approx(expected_weight_errors(parameters)["b8a"], abs=0.03)
