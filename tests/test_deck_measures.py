@@ -6,11 +6,16 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from converter_stage import simulator_errors  # noqa: E402
+
 STANDINS = ROOT / "tests" / "standins" / "ideal_cells.spice"
 
 ARRAY_INCLUDE = ".include ../spice/brasa_cdac.spice"
@@ -63,7 +68,7 @@ def run_deck(folder, deck, parameters, standin_edit=None, deck_edit=None):
             figures[name] = float(value)
         except ValueError:
             figures[name] = math.nan
-    errors = [line for line in output.splitlines() if re.search(r"(error|fatal)\b\s*(:|!|\(|on line)", line, re.I)]
+    errors = simulator_errors(output)
     if done.returncode:
         errors.append(f"ngspice exited with {done.returncode}")
     return figures, errors
