@@ -82,6 +82,17 @@ drift-span: netlist cosim
 	    --at input_offset=$(DRIFT_SPAN_OFFSETS) --out $(BUILD)/drift_span
 	cat $(BUILD)/drift_span/spec/table.md
 
+# DAC weight errors at fixed mismatch seeds, at tt. Not part of CI: it
+# takes about 35 s of one core a seed.
+WEIGHT_SAMPLES := 10
+WEIGHT_RUNS    := $(BUILD)/weights_mismatch
+
+.PHONY: weights-mismatch
+weights-mismatch: netlist
+	signoff sim benches/weights_mismatch.toml dac -j 2 --samples $(WEIGHT_SAMPLES) --out $(WEIGHT_RUNS)
+	python3 measure/weight_table.py $(WEIGHT_RUNS)/spec/dac > $(WEIGHT_RUNS)/weights.md
+	cat $(WEIGHT_RUNS)/weights.md
+
 signoff: netlist cosim
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
