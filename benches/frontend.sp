@@ -207,55 +207,63 @@ print droop_ratio
 * is off, taken as both gate overdrives below 0.3 V.
 define nstress(g, d, s) larger(larger(abs(g - d), abs(g - s)), abs(g) * ((g - d) lt 0.3) * ((g - s) lt 0.3))
 define pstress(g, d, s, b) larger(larger(abs(g - d), abs(g - s)), abs(g - b) * ((g - d) gt -0.3) * ((g - s) gt -0.3))
+
+* Device numbers run in the order of the list below, switch side p first,
+* then side n, then the shared devices. The stiff instance adds 100.
+set devices = ( MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP12 MP13 MP14 MP15 )
+set devices = ( $devices MN1 MN2 MN3 MN4 MN5 MN6 MN7 MN8 MN9 MN10 MN11 MN12 MN13 MN14 MN15 )
+set devices = ( $devices MC1 MC2 MC3 MC4 MC5 MC6 MC7 MC8 MC9 MC10 MC11 MC12 MC13 MC14 MEQ )
+
 let stress = 0 * time
+let worst = 0 * time
+let base = 0
 foreach inst soft stiff
-    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v({$inst}_topp)))
-    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.switch_p), v(x{$inst}.base_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_p), v(x{$inst}.base_p), v(x{$inst}.base_stack_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_p), 0))
-    let stress = larger(stress, pstress(v(x{$inst}.charge_gate_p), v(vdd), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
-    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
-    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_p), v(x{$inst}.charge_gate_p), v(x{$inst}.boost_p), v(x{$inst}.boost_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.gate_p), v(x{$inst}.pass_gate_p), v(x{$inst}.base_p)))
-    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.base_p), v(x{$inst}.pass_gate_p), v(vdd)))
-    let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_p), v(vdd), v(vdd)))
-    let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_p), v(x{$inst}.lift_p), v(vdd)))
-    let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_p), v(x{$inst}.gate_stack_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_p), 0))
-    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_p), v(x{$inst}.charge_gate_p), v(x{$inst}.base_p)))
-    let stress = larger(stress, nstress(v(track), v(vdd), v(x{$inst}.gate_stack_p)))
-    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v({$inst}_topn)))
-    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.switch_n), v(x{$inst}.base_n)))
-    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_n), v(x{$inst}.base_n), v(x{$inst}.base_stack_n)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_n), 0))
-    let stress = larger(stress, pstress(v(x{$inst}.charge_gate_n), v(vdd), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
-    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
-    let stress = larger(stress, pstress(v(x{$inst}.pass_gate_n), v(x{$inst}.charge_gate_n), v(x{$inst}.boost_n), v(x{$inst}.boost_n)))
-    let stress = larger(stress, nstress(v(x{$inst}.gate_n), v(x{$inst}.pass_gate_n), v(x{$inst}.base_n)))
-    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.base_n), v(x{$inst}.pass_gate_n), v(vdd)))
-    let stress = larger(stress, pstress(v(x{$inst}.settled), v(x{$inst}.lift_n), v(vdd), v(vdd)))
-    let stress = larger(stress, pstress(0, v(x{$inst}.pass_gate_n), v(x{$inst}.lift_n), v(vdd)))
-    let stress = larger(stress, nstress(v(vdd), v(x{$inst}.gate_n), v(x{$inst}.gate_stack_n)))
-    let stress = larger(stress, nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_n), 0))
-    let stress = larger(stress, nstress(v(x{$inst}.pass_gate_n), v(x{$inst}.charge_gate_n), v(x{$inst}.base_n)))
-    let stress = larger(stress, nstress(v(track), v(vdd), v(x{$inst}.gate_stack_n)))
-    let stress = larger(stress, nstress(v(track), v(x{$inst}.hold), 0))
-    let stress = larger(stress, pstress(v(track), v(x{$inst}.hold), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(track), v(x{$inst}.delay_in), 0))
-    let stress = larger(stress, pstress(v(track), v(x{$inst}.delay_in), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), 0))
-    let stress = larger(stress, pstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(track), v(x{$inst}.settle_n), v(x{$inst}.settle_mid)))
-    let stress = larger(stress, nstress(v(x{$inst}.track_late), v(x{$inst}.settle_mid), 0))
-    let stress = larger(stress, pstress(v(track), v(x{$inst}.settle_n), v(vdd), v(vdd)))
-    let stress = larger(stress, pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0))
-    let stress = larger(stress, pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0))
-    let stress = larger(stress, pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd)))
-    let stress = larger(stress, nstress(v(equalize), v({$inst}_topp), v({$inst}_topn)))
+  foreach side p n
+    let d1  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v({$inst}_top{$side}))
+    let d2  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v(x{$inst}.base_{$side}))
+    let d3  = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}), v(x{$inst}.base_stack_{$side}))
+    let d4  = nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_{$side}), 0)
+    let d5  = pstress(v(x{$inst}.charge_gate_{$side}), v(vdd), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let d6  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let d7  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let d8  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}))
+    let d9  = pstress(v(x{$inst}.settle_n), v(x{$inst}.base_{$side}), v(x{$inst}.pass_gate_{$side}), v(vdd))
+    let d10 = pstress(v(x{$inst}.settled), v(x{$inst}.lift_{$side}), v(vdd), v(vdd))
+    let d11 = pstress(0, v(x{$inst}.pass_gate_{$side}), v(x{$inst}.lift_{$side}), v(vdd))
+    let d12 = nstress(v(vdd), v(x{$inst}.gate_{$side}), v(x{$inst}.gate_stack_{$side}))
+    let d13 = nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_{$side}), 0)
+    let d14 = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.base_{$side}))
+    let d15 = nstress(v(track), v(vdd), v(x{$inst}.gate_stack_{$side}))
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let worst = worst * (stress ge d{$k}) + (base + {$k}) * (d{$k} gt stress)
+      let stress = larger(stress, d{$k})
+    end
+    let base = base + 15
+  end
+
+  let d1  = nstress(v(track), v(x{$inst}.hold), 0)
+  let d2  = pstress(v(track), v(x{$inst}.hold), v(vdd), v(vdd))
+  let d3  = nstress(v(track), v(x{$inst}.delay_in), 0)
+  let d4  = pstress(v(track), v(x{$inst}.delay_in), v(vdd), v(vdd))
+  let d5  = nstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), 0)
+  let d6  = pstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), v(vdd), v(vdd))
+  let d7  = nstress(v(track), v(x{$inst}.settle_n), v(x{$inst}.settle_mid))
+  let d8  = nstress(v(x{$inst}.track_late), v(x{$inst}.settle_mid), 0)
+  let d9  = pstress(v(track), v(x{$inst}.settle_n), v(vdd), v(vdd))
+  let d10 = pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd))
+  let d11 = nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0)
+  let d12 = pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd))
+  let d13 = nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0)
+  let d14 = pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd))
+  let d15 = nstress(v(equalize), v({$inst}_topp), v({$inst}_topn))
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let worst = worst * (stress ge d{$k}) + (base + {$k}) * (d{$k} gt stress)
+    let stress = larger(stress, d{$k})
+  end
+  let base = 100
 end
 let supply_volts = supply
+let sample = vector(length(time))
 
 * The worst device voltage counts only where it holds for 1 ns, so the
 * sub-nanosecond kicks past the rails at each logic edge drop out. The
@@ -270,6 +278,51 @@ while j le 5
 end
 let oxide_max_ratio = vecmax(held) / tran1.supply_volts
 print oxide_max_ratio
+
+* worst instant, the first sample that sets the held maximum
+let index = vector(length(held))
+let first = vecmin(index + n * (held lt vecmax(held)))
+let span = stress[first, first + 5]
+let offset = vecmin(vector(6) + 6 * (span gt vecmin(span)))
+let oxide_worst_time_ns = time[first + offset] * 1e9
+print oxide_worst_time_ns
+set moment = "$&oxide_worst_time_ns"
+
+* worst device, from the larger of the two simulated points around it
+setplot tran1
+let moment = $moment * 1e-9
+let before = vecmax(sample * (time le moment))
+let after = before + (before lt length(time) - 1)
+let pick = before + (after - before) * (stress[after] gt stress[before])
+let oxide_worst_device = worst[pick]
+print oxide_worst_device
+
+let number = 0
+foreach name $devices
+  let number = number + 1
+  if number eq oxide_worst_device
+    echo "oxide worst device: xsoft.$name"
+  end
+  if number + 100 eq oxide_worst_device
+    echo "oxide worst device: xstiff.$name"
+  end
+end
+let phase = moment
+set edge = "starts"
+foreach k 0 1 2 3 4 5 6
+  let rise = t{$k}
+  let fall = t{$k} + window
+  if moment ge rise
+    let phase = moment - rise
+    set edge = "rises in track $k"
+  end
+  if moment ge fall
+    let phase = moment - fall
+    set edge = "falls after track $k"
+  end
+end
+let phase_ns = phase * 1e9
+echo "oxide worst instant: $&phase_ns ns after TRACK $edge"
 .endc
 
 .end
