@@ -47,7 +47,7 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion signoff
+.PHONY: cosim test logic-test python-packages conversion signoff crossings
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
@@ -76,3 +76,26 @@ signoff: netlist cosim
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------
+# Two runs at a time, the start-up bench first because it is the longest.
+# CROSSING_BENCHES can name fewer benches for a rerun. The table always
+# covers every bench, and a run that is missing or failed shows as failed.
+
+CROSSINGS            := ff_1v62_hot ss_cold_rc_low ff_hot_rc_high ss_1v62_hot ff_1v62_cold
+ALL_CROSSING_BENCHES := startup comparator frontend sampling dac
+CROSSING_BENCHES     ?= $(ALL_CROSSING_BENCHES)
+CROSSING_JOBS        ?= 2
+CROSSING_DIR         := $(BUILD)/crossings
+
+crossings: netlist cosim
+	@mkdir -p $(CROSSING_DIR)
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    echo $$bench $$corner; done; done | \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 \
+	    --samples 0 -j 1 --out $(CROSSING_DIR)/$$0.$$1 > $(CROSSING_DIR)/$$0.$$1.log 2>&1; \
+	    echo "$$0 $$1: $$(tail -n 1 $(CROSSING_DIR)/$$0.$$1.log)"'
+	python3 scripts/crossing_table.py $(CROSSING_DIR) "$(ALL_CROSSING_BENCHES)" "$(CROSSINGS)" \
+	    | tee $(CROSSING_DIR)/table.md
