@@ -279,11 +279,11 @@ end
 let oxide_max_ratio = vecmax(held) / tran1.supply_volts
 print oxide_max_ratio
 
-* worst instant, the first sample that sets the held maximum
+* worst instant, the first sample within 1 uV of the held maximum
 let index = vector(length(held))
-let first = vecmin(index + n * (held lt vecmax(held)))
+let first = vecmin(index + n * (held lt vecmax(held) - 1u))
 let span = stress[first, first + 5]
-let offset = vecmin(vector(6) + 6 * (span gt vecmin(span)))
+let offset = vecmin(vector(6) + 6 * (span gt vecmin(span) + 1u))
 let oxide_worst_time_ns = time[first + offset] * 1e9
 print oxide_worst_time_ns
 set moment = "$&oxide_worst_time_ns"

@@ -275,12 +275,12 @@ C {lab_pin.sym} 2120 770 0 0 {name=l262 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 800 0 0 {name=l263 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 2120 830 0 0 {name=l264 sig_type=std_logic lab=delay_in}
 C {lab_pin.sym} 2120 800 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RC1 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RC1 L=38.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l266 sig_type=std_logic lab=delay_in}
 C {lab_pin.sym} 2400 830 0 0 {name=l267 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 2380 800 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {delays both edges of track_late
-by about 1.5 ns} 2440 840 0 0 0.2 0.2 {}
+T {delays both edges of track_late by about
+3 ns, so the kick waits for the precharge} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=CC1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 770 0 0 {name=l269 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 2700 830 0 0 {name=l270 sig_type=std_logic lab=VSS}
