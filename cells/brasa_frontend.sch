@@ -294,12 +294,12 @@ C {lab_pin.sym} 320 970 0 0 {name=l275 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1000 0 0 {name=l276 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 320 1030 0 0 {name=l277 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 320 1000 0 0 {name=l278 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l279 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 580 1000 0 0 {name=l280 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 620 1030 0 0 {name=l281 sig_type=std_logic lab=settle_mid}
 C {lab_pin.sym} 620 1000 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MC8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MC8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l283 sig_type=std_logic lab=settle_mid}
 C {lab_pin.sym} 880 1000 0 0 {name=l284 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 920 1030 0 0 {name=l285 sig_type=std_logic lab=VSS}
@@ -314,22 +314,22 @@ C {lab_pin.sym} 1520 970 0 0 {name=l291 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 1000 0 0 {name=l292 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 1520 1030 0 0 {name=l293 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 1520 1000 0 0 {name=l294 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MC11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MC11 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l295 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 1780 1000 0 0 {name=l296 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 1820 1030 0 0 {name=l297 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l298 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MC12 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MC12 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 0 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 1000 0 0 {name=l300 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 2120 1030 0 0 {name=l301 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 2120 1000 0 0 {name=l302 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MC13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MC13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l303 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 2380 1000 0 0 {name=l304 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2420 1030 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1000 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MC14 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MC14 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 970 0 0 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 1000 0 0 {name=l308 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2720 1030 0 0 {name=l309 sig_type=std_logic lab=hold_late}
