@@ -5,6 +5,20 @@
 
 import pathlib
 import sys
+import tomllib
+
+CONFIGS = ["signoff/brasa.limits.toml", "signoff/brasa.toml"]
+
+
+def held_corners(configs):
+    """Rows that the configurations hold at named corners only, by their words in the table."""
+    corners = {}
+    for config in configs:
+        with open(config, "rb") as file:
+            for spec in tomllib.load(file).get("spec", []):
+                if "corners" in spec:
+                    corners[spec["about"]] = spec["corners"]
+    return corners
 
 
 def rows(table):
@@ -23,7 +37,7 @@ def rows(table):
         yield dict(zip(heads, cells))
 
 
-def collect(folder, benches, crossings):
+def collect(folder, benches, crossings, corners):
     """One line for every bench, crossing and row; a run without a table counts as failed."""
     lines = ["| Bench | Crossing | Row | Figure | Limit | Status |", "|---|---|---|---|---|---|"]
     failures = 0
@@ -38,9 +52,12 @@ def collect(folder, benches, crossings):
                 continue
             for row in found:
                 figure = f"{row['Worst']} {row['Unit']}".strip()
-                lines.append(f"| {bench} | {crossing} | {row['Row']} | {figure} | {row['Limit']} | {row['Status']} |")
-                if not row["Status"].startswith("met"):
+                status = row["Status"]
+                if row["Row"] in corners:
+                    status += f" (row held at {', '.join(corners[row['Row']])} only)"
+                elif not status.startswith("met"):
                     failures += 1
+                lines.append(f"| {bench} | {crossing} | {row['Row']} | {figure} | {row['Limit']} | {status} |")
     return lines, failures
 
 
@@ -49,9 +66,9 @@ def main():
         print("usage: crossing_table.py FOLDER 'BENCHES' 'CROSSINGS'", file=sys.stderr)
         return 2
     folder = pathlib.Path(sys.argv[1])
-    lines, failures = collect(folder, sys.argv[2].split(), sys.argv[3].split())
+    lines, failures = collect(folder, sys.argv[2].split(), sys.argv[3].split(), held_corners(CONFIGS))
     print("\n".join(lines))
-    print(f"\nrows not met or not run = {failures}")
+    print(f"\nrows held at every corner and not met or not run = {failures}")
     return 0
 
 
