@@ -267,7 +267,8 @@ let sample = vector(length(time))
 
 * The worst device voltage counts only where it holds for 1 ns, so the
 * sub-nanosecond kicks past the rails at each logic edge drop out. The
-* kicks that remain are of a few mV, on devices that sit at VDD by design.
+* hold applies to the greatest voltage over all devices, so kicks on
+* different devices that follow each other within 1 ns count together.
 linearize stress
 let n = length(stress)
 let held = stress[0, n - 6]

@@ -304,6 +304,8 @@ C {lab_pin.sym} 920 970 0 0 {name=l283 sig_type=std_logic lab=settle_mid}
 C {lab_pin.sym} 880 1000 0 0 {name=l284 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 920 1030 0 0 {name=l285 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1000 0 0 {name=l286 sig_type=std_logic lab=VSS}
+T {wide, holds settle_mid at VSS
+while TRACK falls} 940 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MC9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l287 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l288 sig_type=std_logic lab=TRACK}
@@ -329,6 +331,8 @@ C {lab_pin.sym} 2420 970 0 0 {name=l303 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 2380 1000 0 0 {name=l304 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2420 1030 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1000 0 0 {name=l306 sig_type=std_logic lab=VSS}
+T {twice the logic size, so hold_late
+and settled stay on their rails} 2440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MC14 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 970 0 0 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 1000 0 0 {name=l308 sig_type=std_logic lab=track_late}
