@@ -6,8 +6,10 @@ BRASA front end, bootstrap gate drive and oxide stress
 .include ../spice/brasa_cdac.spice
 
 * Gear integration and a tight tolerance, because trapezoidal ringing and
-* loose steps put false overshoots of several mV on the rails.
-.options method=gear reltol=1e-4
+* loose steps put false overshoots of several mV on the rails. At
+* reltol=1e-4 the oxide figure still moved by 2e-4 of the supply against
+* a run ten times tighter.
+.options method=gear reltol=1e-5
 
 * ----------------------------------------------------------------------
 * Timing
