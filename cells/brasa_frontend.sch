@@ -275,12 +275,12 @@ C {lab_pin.sym} 2120 770 0 0 {name=l262 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 800 0 0 {name=l263 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 2120 830 0 0 {name=l264 sig_type=std_logic lab=delay_in}
 C {lab_pin.sym} 2120 800 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RC1 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RC1 L=38.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l266 sig_type=std_logic lab=delay_in}
 C {lab_pin.sym} 2400 830 0 0 {name=l267 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 2380 800 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {delays both edges of track_late
-by about 1.5 ns} 2440 840 0 0 0.2 0.2 {}
+T {delays both edges of track_late by about
+3 ns, so the kick waits for the precharge} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=CC1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 770 0 0 {name=l269 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 2700 830 0 0 {name=l270 sig_type=std_logic lab=VSS}
@@ -294,16 +294,18 @@ C {lab_pin.sym} 320 970 0 0 {name=l275 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1000 0 0 {name=l276 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 320 1030 0 0 {name=l277 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 320 1000 0 0 {name=l278 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l279 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 580 1000 0 0 {name=l280 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 620 1030 0 0 {name=l281 sig_type=std_logic lab=settle_mid}
 C {lab_pin.sym} 620 1000 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MC8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MC8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l283 sig_type=std_logic lab=settle_mid}
 C {lab_pin.sym} 880 1000 0 0 {name=l284 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 920 1030 0 0 {name=l285 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1000 0 0 {name=l286 sig_type=std_logic lab=VSS}
+T {wide, holds settle_mid at VSS
+while TRACK falls} 940 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MC9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l287 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l288 sig_type=std_logic lab=TRACK}
@@ -314,22 +316,24 @@ C {lab_pin.sym} 1520 970 0 0 {name=l291 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 1000 0 0 {name=l292 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 1520 1030 0 0 {name=l293 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 1520 1000 0 0 {name=l294 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MC11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MC11 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l295 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 1780 1000 0 0 {name=l296 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 1820 1030 0 0 {name=l297 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l298 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MC12 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MC12 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 0 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 1000 0 0 {name=l300 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 2120 1030 0 0 {name=l301 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 2120 1000 0 0 {name=l302 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MC13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MC13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l303 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 2380 1000 0 0 {name=l304 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2420 1030 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1000 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MC14 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twice the logic size, so hold_late
+and settled stay on their rails} 2440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MC14 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 970 0 0 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 1000 0 0 {name=l308 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2720 1030 0 0 {name=l309 sig_type=std_logic lab=hold_late}
