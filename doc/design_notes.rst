@@ -390,3 +390,100 @@ also with the 10 Ohm source. What remains is a few mV of switching kick
 past the rails on devices that see the full supply by design (inverters,
 the base reset, the charge PMOS), and the kit buffer on TRACK and EQ, which
 overshoots its own rail by 21 mV. The row stays open.
+
+4.11 What sets the oxide figure
+-------------------------------
+
+The frontend bench prints the device and the instant that set the oxide
+figure. The figure holds each value for 1 ns, and the hold is taken over
+the greatest voltage of all devices, so kicks on different devices that
+follow each other within 1 ns count together. Chains of such kicks at the
+logic edges set the figure, and no single device is held past the supply.
+Before the changes of note 4.12, in schematic runs at reltol 1e-4, the
+figure was set by xsoft MC11 at tt (1.0020, 3.6 ns after TRACK rises),
+xstiff MC8 at ss_cold (1.0032, 3.0 ns after TRACK falls), xsoft MC11 at
+ff_hot (1.0010) and xstiff MN5 at ss, 1.62 V, -40 C with low passives
+(1.0058, 3.4 ns after the first rise). At that crossing the gate precharge
+reaches only 0.67 V before the kick. The fast fall of settle_n then pulls
+the base and boost nodes down by 18 to 37 mV through the gate capacitance
+of MP9 and MN9, and the charge gate follows the base through MP14 while
+the pass gate is still high. In the same nanosecond the rise of
+track_late kicks hold_late and settle_n up to 29 mV above VDD. At the start
+of hold the base dips to -0.19 V for about 0.5 ns, because the gate is
+discharged while the capacitor is still connected, and the 1 ns hold
+removes that dip.
+
+4.12 Three attempts at the oxide figure
+---------------------------------------
+
+Each attempt builds on the one before. The figures in the following table
+are schematic runs of the frontend bench at reltol 1e-4, with the crossing
+at ss, 1.62 V, -40 C and low passives in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 48 11 11 11 11
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+     - Crossing
+   * - none
+     -
+     - 1.0020
+     - 1.0032
+     - 1.0010
+     - 1.0058
+   * - 1
+     - RC1 from L = 19.1 um to 38.2 um, so the delay goes from 1.5 ns to
+       3 ns and the kick waits for the precharge
+     - 1.0021
+     - 1.0022
+     - 1.0009
+     - 1.0059
+   * - 2
+     - MC7, MC8, MC11 and MC13 to W = 0.84 um, MC12 and MC14 to
+       W = 1.68 um
+     - 1.0012
+     - 1.0021
+     - 1.0009
+     - 1.0031
+   * - 3
+     - MC7 back to 0.42 um, MC8 to 1.26 um, MP14 and MN14 to L = 1 um
+     - 1.0029
+     - 1.0044
+     - 1.0009
+     - 1.0044
+
+Attempt 1 halved the base dip at the kick, but the kick on hold_late at the
+same edge (MP4) took its place. Attempt 2 lowered the figure at tt and at
+the crossing. Attempt 3 held the charge gate less firmly and was taken
+back, so the design keeps attempt 2. The figure still moved by 2e-4 VDD
+against a run ten times tighter, so the bench now runs at reltol 1e-5.
+There the figures are 1.0014 (tt), 1.0015 (ss_cold) and 1.0006 (ff_hot),
+and a run at reltol 1e-6 with a 5 ns step agrees within 2e-5 VDD. The
+gate drive stays at 0.895 VDD or more, and the sampling error at ss_cold
+is 0.151 LSB. The row stays open.
+
+4.13 Lost co-simulation step at power-up
+----------------------------------------
+
+At ff_hot both start-up stages logged "XSPICE time is behind vtime" and
+"Error: time reversal" at 4.65 us and still exited with 0. The supply is
+0.52 V there, and the buffered clock first crosses the 0.5 V threshold of
+the input bridge, so the controller toggles EQ under reset. ngspice
+rejected a step after d_cosim had run the controller forward, and d_cosim
+cannot take a step back. The message depends on the step sequence: it
+went away with the bridge threshold at 0.9 V, with the clock held until
+12 us, and at reltol 1e-4, and every variant read the same codes (991 and
+32). The stage runner now fails on such lines, and the start-up stages at
+reltol 1e-4 run clean at ff_hot.
+
+4.14 Sampling error read zero without a step
+--------------------------------------------
+
+The sampling bench compared the held difference with the source at the
+same instant, so a source that never stepped read 0 LSB. The error is now
+printed only after a step of more than 2.3 V.
