@@ -302,6 +302,24 @@ The worst case is 3.10 LSB at -40 C at the end of the span, inside the
 row's 5 LSB. It follows the fall of the trim step from 0.73 LSB at 27 C to
 0.60 LSB at -40 C (note 2.8): 15 steps lose about 2 LSB of correction.
 
+2.10 Midscale step at ff_hot (open)
+-----------------------------------
+
+At ff_hot the telemetry error is 1.005 LSB, inside the 3 LSB row but just
+over the 1 LSB that the design aims at everywhere (``signoff sim
+signoff/brasa.toml telemetry --corner ff_hot`` on 2026-12-25, schematic,
+reltol 1e-4). The three inputs below midscale read one code low (174, 308
+and 443 for 175, 309 and 444) and the three above read one code high (580,
+715 and 849), with monotonic edges, so the step across midscale is about
+2 LSB wider than the rest. Leakage from the held top plates was ruled out
+with a copy of the sampling bench at ff_hot: with the inputs at 0.204 and
+0.996 V and the 128-unit halves moved as after a low MSB decision, both
+plates fell by 94 uV over 6.5 us and their difference moved by 0.0003 LSB.
+The pattern matches note 2.5, a top-plate load whose capacitance depends on
+the top-plate voltage, so that the MSB move sees another capacitance than
+the late ones, and the input pair's threshold is lowest at ff_hot. The
+cause is not confirmed yet.
+
 3. DAC
 ======
 
