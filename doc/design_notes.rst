@@ -505,3 +505,85 @@ reltol 1e-4 run clean at ff_hot.
 The sampling bench compared the held difference with the source at the
 same instant, so a source that never stepped read 0 LSB. The error is now
 printed only after a step of more than 2.3 V.
+
+4.15 Crossings of the ranges
+----------------------------
+
+``make crossings`` runs the block benches at five crossings of the
+specification's ranges beyond the three signed-off corners, each with
+vref at 1.2 V. The figures in the following table come from its runs of
+2026-12-25 on the schematics. The start-up runs were made at the
+converter's earlier reltol of 1e-3, the frontend runs at the bench's
+reltol of 1e-5, and the dac runs before its weight figures were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - ff, 1.62 V, 125 C
+     - ss, 1.62 V, -40 C, low R and C
+     - ff, 1.98 V, 125 C, high R and C
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, -40 C
+   * - Start-up error (LSB)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Comparator decision (ns)
+     - 7.2
+     - 23.9
+     - 4.4
+     - 13.0
+     - 10.6
+   * - Trim step (LSB)
+     - 0.82
+     - 0.40
+     - 0.93
+     - 0.62
+     - 0.54
+   * - Trim raise and lower (LSB)
+     - 12.3, 12.3
+     - 6.1, 6.0
+     - 14.0, 14.0
+     - 9.4, 9.3
+     - 8.2, 8.1
+   * - Hysteresis (LSB)
+     - -0.003
+     - 0.000
+     - -0.000
+     - -0.003
+     - 0.000
+   * - Gate drive (VDD)
+     - 0.900
+     - 0.896
+     - 0.891
+     - 0.902
+     - 0.902
+   * - Oxide (VDD)
+     - 1.0014
+     - 1.0050
+     - 1.0005
+     - 1.0041
+     - 1.0017
+   * - Sampling error (LSB)
+     - 0.31
+     - 0.21
+     - 0.25
+     - 0.20
+     - 0.24
+   * - Unit capacitor (fF)
+     - 6.46
+     - 6.46
+     - 9.79
+     - 9.79
+     - 6.46
+
+Every block works at every crossing, the comparator holds its decision and
+its trim stays monotonic. The oxide figure misses its limit at all five,
+as at the signed-off corners (notes 4.11 and 4.12), and stands on the
+pending list. The trim step is outside its 27 C window at three crossings,
+where the row is not held.
+
