@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# make_cdac_array.py    Types out the DAC unit-array schematic
+# make_cdac_array.py    DAC unit-array schematic and layout plan
 # ----------------------------------------------------------------------
 
 import math
@@ -20,48 +20,7 @@ ROWS        = 16
 COLUMNS     = 32
 BITS        = 8
 
-UNIT_SIDE   = 1.85        # um, drawn W = L
-PITCH       = 3.5         # um, met3 plates 2.13 um wide, 1.2 um apart
-PLATE_SIDE  = 2.13        # um, capm plus 0.14 um met3 enclosure
-
-# ----------------------------------------------------------------------
-# Wire-load estimates
-# ----------------------------------------------------------------------
-# Area (aF/um2) and fringe (aF/um) capacitance to substrate, from the
-# kit's Magic extraction rules.
-
-MET2_AREA   = 17.5
-MET2_FRINGE = 37.76
-MET3_AREA   = 12.37
-MET3_FRINGE = 40.99
-MET4_AREA   = 8.42
-MET4_FRINGE = 36.68
-
-MET2_WIDTH  = 0.2         # um, bottom-plate route under the array
-MET4_WIDTH  = 0.4         # um, top-plate strap along each row
-TRUNK       = 40.0        # um, bottom-plate route from array to driver
-TOP_RUN     = 30.0        # um, top-plate route to the comparator
-
-
-def wire_ff(length, width, area, fringe):
-    return (length * width * area + 2 * length * fringe) * 1e-3
-
-
-def plate_ff():
-    return (PLATE_SIDE ** 2 * MET3_AREA + 4 * PLATE_SIDE * MET3_FRINGE) * 1e-3
-
-
-def bottom_wire_ff(units):
-    per_unit = plate_ff() + wire_ff(PITCH, MET2_WIDTH, MET2_AREA, MET2_FRINGE)
-    return units * per_unit + wire_ff(TRUNK, MET2_WIDTH, MET2_AREA, MET2_FRINGE)
-
-
-def top_wire_ff():
-    # Over a unit the strap lies on its own top plate, so only the gaps
-    # between units load TOP.
-    gaps = ROWS * COLUMNS * (PITCH - UNIT_SIDE)
-    spine = (ROWS + 2) * PITCH + TOP_RUN
-    return wire_ff(gaps + spine, MET4_WIDTH, MET4_AREA, MET4_FRINGE)
+UNIT_SIDE   = 1.75        # um, drawn W = L
 
 
 # ----------------------------------------------------------------------
@@ -148,10 +107,6 @@ def unit(name, x, y):
             "W=%s L=%s MF=1 spiceprefix=X}" % (x, y, name, UNIT_SIDE, UNIT_SIDE))
 
 
-def capacitor(name, x, y, value):
-    return "C {devices/capa.sym} %d %d 0 0 {name=%s m=1 value=%.1ff}" % (x, y, name, value)
-
-
 def pin(kind, number, x, y, net):
     return "C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (kind, x, y, number, net)
 
@@ -185,19 +140,21 @@ def schematic():
             out.append(label("lt_%d_%d" % (r + 1, c + 1), x, y - 30, top))
             out.append(label("lb_%d_%d" % (r + 1, c + 1), x, y + 30, bottom))
 
-    # wire estimates
-    x0, y0 = -400, (ROWS + 3) * Y_STEP
-    out.append(text(["Wire estimates, metal plates and routes to substrate"], x0, y0 - 80))
-    counts = unit_counts()
-    estimates = [("TOP", top_wire_ff())] + [(net, bottom_wire_ff(counts[net])) for net in bottom_nets()]
-    for i, (net, value) in enumerate(estimates):
-        x = x0 + 120 * i
-        out.append(capacitor("Cwire_%s" % net.lower(), x, y0, value))
-        out.append(label("lw_%s" % net.lower(), x, y0 - 30, net))
-        out.append(label("lg_%s" % net.lower(), x, y0 + 30, "VSS"))
-
     return "\n".join(out) + "\n"
 
 
+def plan_text():
+    plan = assign_units()
+    lines = ["size %d %d" % (ROWS, COLUMNS), "side %s" % UNIT_SIDE]
+    for (row, column), net in sorted(plan.items()):
+        lines.append("%d %d %s" % (row, column, net))
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    sys.stdout.write(schematic())
+    if sys.argv[1:] == ["--plan"]:
+        sys.stdout.write(plan_text())
+    elif sys.argv[1:]:
+        sys.exit("usage: make_cdac_array.py [--plan]")
+    else:
+        sys.stdout.write(schematic())

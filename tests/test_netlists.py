@@ -62,5 +62,5 @@ def test_array_has_every_unit_apart():
     units = [line for line in netlist("brasa_cdac_array").split("\n") if "cap_mim_m3_1" in line]
     on_top = [line for line in units if line.split()[1] == "TOP"]
     assert len(on_top) == 512
-    assert all("w=1.85" in line.lower() and "l=1.85" in line.lower() for line in units)
+    assert all("w=1.75" in line.lower() and "l=1.75" in line.lower() for line in units)
     assert all(re.search(r"\bmf=1\b", line.lower()) for line in units)
