@@ -8,8 +8,8 @@ BUILD     := build
 CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist
-all: netlist cosim
+.PHONY: all netlist layout layout-image
+all: netlist cosim layout
 
 # ----------------------------------------------------------------------
 # Leaf-cell netlists
@@ -27,6 +27,31 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# ----------------------------------------------------------------------
+# DAC unit-array layout
+# ----------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout/brasa_cdac_array.gds
+
+layout: $(LAYOUT)
+
+$(BUILD)/layout/brasa_cdac_array.plan: scripts/make_cdac_array.py
+	@mkdir -p $(@D)
+	python3 $< --plan > $@
+
+# Magic carries on past a script error and exits 0, so the GDS is removed
+# first and its presence is the test.
+$(LAYOUT): layout/brasa_cdac_array.tcl $(BUILD)/layout/brasa_cdac_array.plan
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+layout-image: doc/brasa_cdac_array.png
+
+doc/brasa_cdac_array.png: scripts/draw_layout.py $(LAYOUT)
+	$(PYTHON_EXE) $< $(LAYOUT) $@
 
 # ----------------------------------------------------------------------
 # Controller for the transistor benches
@@ -71,7 +96,7 @@ conversion: netlist cosim
 	grep -q "^end conversions" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
