@@ -65,7 +65,13 @@ meas tran top_before find  v(top)   at=950n
 meas tran top_after  find  v(top)   at=1550n
 let array_pf = -q_array / (top_after - top_before) * 1e12
 
-print unit_ff
+* An open B0 reads near zero, which the row's lone maximum would pass,
+* so no unit figure is printed below 1 fF.
+if unit_ff > 1
+  print unit_ff
+else
+  echo "array: no capacitance found on B0"
+end
 print array_pf
 .endc
 
