@@ -91,7 +91,7 @@ logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 # the record is.
 CONVERSION_LOG := $(BUILD)/signoff/brasa.sim.power/spec/power/tt/conversions.log
 
-conversion: netlist cosim
+conversion: netlist cosim layout
 	-signoff sim signoff/brasa.toml power --corner tt
 	grep -q "^end conversions" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
