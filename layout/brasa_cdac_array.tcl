@@ -54,10 +54,6 @@ proc port_label {net index layer x1 y1 x2 y2} {
 proc centre_x {column} { return [expr {$column * $::pitch_x}] }
 proc centre_y {row}    { return [expr {$row * $::pitch_y}] }
 
-proc ring {row column} {
-    expr {$row == 0 || $column == 0 || $row == $::site_rows - 1 || $column == $::site_columns - 1}
-}
-
 proc trunk_x {net} {
     set index [lsearch $::left_nets $net]
     if {$index >= 0} {
