@@ -8,8 +8,8 @@ BUILD     := build
 CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist
-all: netlist cosim
+.PHONY: all netlist layout layout-image
+all: netlist cosim layout
 
 # ----------------------------------------------------------------------
 # Leaf-cell netlists
@@ -27,6 +27,31 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# ----------------------------------------------------------------------
+# DAC unit-array layout
+# ----------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout/brasa_cdac_array.gds
+
+layout: $(LAYOUT)
+
+$(BUILD)/layout/brasa_cdac_array.plan: scripts/make_cdac_array.py
+	@mkdir -p $(@D)
+	python3 $< --plan > $@
+
+# Magic carries on past a script error and exits 0, so the GDS is removed
+# first and its presence is the test.
+$(LAYOUT): layout/brasa_cdac_array.tcl $(BUILD)/layout/brasa_cdac_array.plan
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+layout-image: doc/brasa_cdac_array.png
+
+doc/brasa_cdac_array.png: scripts/draw_layout.py $(LAYOUT)
+	$(PYTHON_EXE) $< $(LAYOUT) $@
 
 # ----------------------------------------------------------------------
 # Controller for the transistor benches
@@ -66,7 +91,7 @@ logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 # the record is.
 CONVERSION_LOG := $(BUILD)/signoff/brasa.sim.power/spec/power/tt/conversions.log
 
-conversion: netlist cosim
+conversion: netlist cosim layout
 	-signoff sim signoff/brasa.toml power --corner tt
 	grep -q "^end conversions" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
@@ -77,7 +102,7 @@ conversion: netlist cosim
 # the input. Too long for CI; its figures go into the design notes.
 DRIFT_SPAN_OFFSETS := 0.0093,-0.025
 
-drift-span: netlist cosim
+drift-span: netlist cosim layout
 	signoff sim signoff/brasa.toml drift --corner tt --samples 2 -j 4 \
 	    --at input_offset=$(DRIFT_SPAN_OFFSETS) --out $(BUILD)/drift_span
 	cat $(BUILD)/drift_span/spec/table.md
@@ -88,12 +113,12 @@ WEIGHT_SAMPLES := 10
 WEIGHT_RUNS    := $(BUILD)/weights_mismatch
 
 .PHONY: weights-mismatch
-weights-mismatch: netlist
+weights-mismatch: netlist layout
 	signoff sim benches/weights_mismatch.toml dac -j 2 --samples $(WEIGHT_SAMPLES) --out $(WEIGHT_RUNS)
 	python3 measure/weight_table.py $(WEIGHT_RUNS)/spec/dac > $(WEIGHT_RUNS)/weights.md
 	cat $(WEIGHT_RUNS)/weights.md
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -112,7 +137,7 @@ CROSSING_BENCHES     ?= $(ALL_CROSSING_BENCHES)
 CROSSING_JOBS        ?= 2
 CROSSING_DIR         := $(BUILD)/crossings
 
-crossings: netlist cosim
+crossings: netlist cosim layout
 	@mkdir -p $(CROSSING_DIR)
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	    echo $$bench $$corner; done; done | \
