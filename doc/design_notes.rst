@@ -330,6 +330,45 @@ A driver sized in pfet_01v8_lvt at L = 0.15 um found no model bin (the
 shortest lvt length is 0.35 um). The driver uses pfet_01v8 at W = 3 um,
 which settles the 128-unit half to 0.25 LSB in 47 ns at ss_cold.
 
+3.2 Extracted unit over 10 fF at ss_cold
+----------------------------------------
+
+With 1.85 um units the extracted unit read 10.49 fF at ss_cold. Magic
+adds 0.64 to 0.71 fF from each bottom plate to TOP, nearly all of it the
+top-plate metal4 counted against the metal3 plate through the capacitor,
+and the schematic's 9.79 fF left no room for it. The unit is now drawn at
+1.75 um, which extracts to 7.88, 9.54 and 6.46 fF at tt, ss_cold and
+ff_hot.
+
+3.3 Via4 refused on the capacitor contact
+-----------------------------------------
+
+Magic does not stack via4 on a MIM contact (512 errors). The top plates
+are joined on metal4, with via4 only beyond the last active row.
+
+3.4 Via1 enclosure on narrow tracks
+-----------------------------------
+
+The 0.14 um metal1 tracks gave 5,216 via.5a errors. Each via now sits on a
+metal1 pad of 0.32 x 0.26 um.
+
+3.5 Open B0 read as a valid unit
+--------------------------------
+
+With B0 open the array bench read a unit near 0 fF, which a row with only
+a maximum passes. The bench now prints no unit figure below 1 fF.
+
+3.6 Weight errors of the extracted array
+----------------------------------------
+
+On the extracted array the dac bench reads weight errors up to 0.080 LSB
+at tt (B8B +0.080, B8A -0.059, B5B -0.059), 0.063 LSB at ss_cold and
+0.097 LSB at ff_hot, against 0.003 LSB on the schematic array and the
+project's row of 0.02 LSB. The extracted coupling from each bottom plate to
+TOP differs from net to net by up to 0.07 fF a unit, which is about 1 % of
+the unit. The row stays on the pending list until the top-plate straps
+are balanced over every net.
+
 4. Front end
 ============
 

@@ -44,7 +44,9 @@ The findings and their covers are listed in the following table.
    * - R3
      - A 2.0 um unit reaches 11.2 fF at the high capacitor corner.
      - serious
-     - Unit drawn 1.85 x 1.85 um (8.0, 9.8 and 6.5 fF).
+     - Unit drawn 1.85 x 1.85 um (8.0, 9.8 and 6.5 fF) in the plan, and
+       1.75 x 1.75 um once drawn, where extraction adds about 0.7 fF
+       (7.88, 9.54 and 6.46 fF extracted).
      - Locked row ``unit_cap`` from ``dac.unit_ff`` at every corner.
    * - R4
      - After the bottom-plate reset each top plate returns to its previous
