@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from converter_stage import measure, run_stage
 
@@ -20,10 +21,14 @@ TIGHT_STEP = "1n"
 
 
 def main():
+    # The two stages run side by side, one ngspice each, so that the bench
+    # takes the time of the tight stage alone.
     try:
-        bench, _ = run_stage("convergence", "bench", SETTINGS, stop="150u")
-        tight, _ = run_stage("convergence", "tight", SETTINGS, stop="150u", options=TIGHT_OPTIONS,
-                             step_limit=TIGHT_STEP)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            bench_run = pool.submit(run_stage, "convergence", "bench", SETTINGS, stop="150u")
+            tight_run = pool.submit(run_stage, "convergence", "tight", SETTINGS, stop="150u",
+                                    options=TIGHT_OPTIONS, step_limit=TIGHT_STEP)
+            (bench, _), (tight, _) = bench_run.result(), tight_run.result()
         changes = measure.code_changes(bench, tight, "converge")
     except measure.MeasureError as error:
         print(f"Error: {error}")

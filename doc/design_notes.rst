@@ -369,6 +369,45 @@ TOP differs from net to net by up to 0.07 fF a unit, which is about 1 % of
 the unit. The row stays on the pending list until the top-plate straps
 are balanced over every net.
 
+3.7 Weight errors at mismatch seeds
+-----------------------------------
+
+``make weights-mismatch`` ran the dac bench at tt with mismatch on ten
+fixed seeds on 2026-12-25, on the schematic array of 1.85 um units before
+the layout was drawn (``benches/weights_mismatch.toml``, outside CI). The
+worst weight error of each seed, in LSB, is shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Worst
+     - 0.026
+     - 0.042
+     - 0.025
+     - 0.036
+     - 0.014
+     - 0.020
+     - 0.016
+     - 0.034
+     - 0.042
+     - 0.071
+
+The largest errors are on B8B, B7A and B7B. Six seeds exceed 0.02 LSB,
+because a 128-unit half already has about 0.027 LSB of sigma from the
+unit's 0.24 % mismatch. The row holds the nominal weights only, and the
+model will take the weights of the extracted array from this bench.
+
 4. Front end
 ============
 
@@ -535,8 +574,13 @@ rejected a step after d_cosim had run the controller forward, and d_cosim
 cannot take a step back. The message depends on the step sequence: it
 went away with the bridge threshold at 0.9 V, with the clock held until
 12 us, and at reltol 1e-4, and every variant read the same codes (991 and
-32). The stage runner now fails on such lines, and the start-up stages at
-reltol 1e-4 run clean at ff_hot.
+32). The stage runner now fails on such lines. With the extracted array
+and reltol 1e-4 the start-up stages run clean at ff_hot but log the same
+lines at tt and ss_cold (at 5.73 us at tt), with 993 at every conversion.
+The bench with the clock held until 12 us, after the ramp, runs clean at
+every corner and reads the same codes (993 and 30 at tt). It stands in as
+the row startup_late_clock, and the startup row stays on the pending list
+with a reason that names the simulator.
 
 4.14 Sampling error read zero without a step
 --------------------------------------------

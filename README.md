@@ -27,54 +27,74 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-24 (commit 39daa66). Every
-figure is from the schematics of every block (no layout is drawn yet), with
-the controller in Icarus through d_cosim. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low
-R and C). The limits are the specification's, and the last seven rows are
+that `.ci/run` made in a fresh clone on 2026-12-25 (commit c66c243). The
+DAC unit array is simulated from its extracted layout (capacitance only),
+every other block from its schematic, and the controller runs in Icarus
+through d_cosim. The converter benches run at reltol 1e-4, where the
+convergence row shows that tenfold tighter settings leave the codes
+unchanged. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). The first rows
+are the specification's, and the rows from the comparator decision down are
 the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unit capacitor of the DAC array | at most 10 fF | 8.00 fF | 9.79 fF | 6.46 fF | met |
+| Unit capacitor of the DAC array, extracted | at most 10 fF | 7.88 fF | 9.54 fF | 6.46 fF | met |
 | Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.008 LSB | | | met |
-| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 3.28 LSB | 1.09 LSB | missed at ss_cold |
-| Gain error, two outermost codes (reported) | none | 2.06 % | 2.02 % | 1.79 % | reported |
-| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.18 to 0.91 LSB | | | met |
-| Offset before trim, same samples (reported) | none | -2.18 to 2.02 LSB | | | reported |
-| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.23 to 1.33 LSB | | | met |
+| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 0.008 LSB | 1.007 LSB | met |
+| Gain error, two outermost codes (reported) | none | 2.12 % | 2.11 % | 1.99 % | reported |
+| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.70 to 0.10 LSB | | | met |
+| Offset before trim, same samples (reported) | none | -2.23 to 1.62 LSB | | | reported |
+| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.98 to 0.21 LSB | | | met |
 | Comparator offset, mean and 3 sigma, 20 samples, over the trim half-span | within 1 | -0.42 to 0.31 | | | met |
-| Full-scale step error at the end of track | at most 0.5 LSB | | 0.15 LSB | | met |
-| Least switch gate-source voltage, share of VDD | at least 0.85 | 0.909 | 0.901 | 0.908 | met |
-| Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0020 | 1.0032 | 1.0010 | missed |
-| First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| Supply and reference power at 100 kS/s | at most 12 uW | 1.91 uW, analog only | | | open: controller not simulated |
+| Full-scale step error at the end of track | at most 0.5 LSB | | 0.155 LSB | | met |
+| Least switch gate-source voltage, share of VDD | at least 0.85 | 0.908 | 0.901 | 0.895 | met |
+| Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
+| First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
+| Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
 | Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
-| Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | 0.33 LSB | 1.14 LSB | met (held at tt only) |
+| Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
 | Trip point monotonic in the signed trim code | monotonic | yes | yes | yes | met |
 | Trip-point shift, TRIM = 11111 (raise) | at least 1 LSB | 10.9 LSB | 4.9 LSB | 17.1 LSB | met |
 | Trip-point shift, TRIM = 01111 (lower) | at least 1 LSB | 10.9 LSB | 4.9 LSB | 17.2 LSB | met |
+| Trip point after a forced high less after a forced low decision | within 0.1 LSB | -0.003 LSB | 0.000 LSB | -0.003 LSB | met |
 | Codes 48 LSB beyond full scale | 1023 and 0 | yes | yes | yes | met |
+| Codes that move at tenfold tighter settings, 0.7 V common mode | none | 0 | 0 | | met |
+| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.007 and 0.008 LSB | | | met |
+| Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.080 LSB | 0.063 LSB | 0.097 LSB | missed |
+| Start-up with the clock held until the supplies are up | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 
-The telemetry misses at ss_cold because the comparator decides some
-residuals of about 2 LSB wrongly at -40 C, so the codes around a transition
-disagree over up to 1.8 LSB there (0.30 LSB at ff_hot, none at tt). The cause
-is not found yet.
+The array alone is signed off by `signoff run signoff/brasa_array.toml`,
+which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match, and the planted layout
+fault caught by LVS. Its datasheet is `doc/brasa_cdac_array.rst`.
+
+At ff_hot the telemetry error is set by a step of about 2 LSB across
+midscale, which is inside the row but over the 1 LSB that the design aims
+at. Its cause is not confirmed (design note 2.10). The weight errors of the
+extracted array come from top-plate coupling that differs from net to net.
+At tt and ss_cold both start-up stages log "XSPICE time is behind vtime"
+during the supply ramp, which voids the runs, and the same power-up with
+the clock started after the ramp stands in.
 
 Rows that are not met, and parts that are not built yet, are listed with
-their figures in `signoff/pending`, which CI prints.
+their figures in `signoff/pending`, which CI prints. The design notes in
+`doc/design_notes.rst` keep every failure met so far, and
+`doc/design_review.rst` the review findings with the test that covers
+each.
 
 ## 2. Set-up
 
-The machine needs ngspice 45, xschem, Icarus Verilog, Python 3 and the
-sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is
+The machine needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 and
+the sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`, which
+runs KLayout and netgen for the drawn array. `signoff` is
 a required tool: its last line decides, and only `SIGNOFF PASS` is signed
 off (`SIGNOFF OPEN` means every failure is on the pending list).
 
-Run a conversion at typical, which builds the netlists and the controller
-and prints the codes of six conversions at zero input:
+Run a conversion at typical, which builds the netlists, the array layout
+and the controller and prints the codes of six conversions at zero input:
 
     make conversion
 
@@ -86,16 +106,30 @@ tests in pytest):
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and
 `.ci/run` does all three on a fresh machine.
 
+Longer runs stay out of CI. Each is a make target whose results are
+recorded in the design notes, as shown in the following table.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossings` | block benches at five crossings of the ranges | design note 4.15 |
+| `make drift-span` | drift procedure with 9.3 mV and -25 mV added at the input | design note 2.9 |
+| `make weights-mismatch` | dac bench weight errors at ten mismatch seeds | design note 3.7 |
+| `make layout-image` | picture of the array from its GDS | `doc/brasa_cdac_array.png` |
+
 ## 3. Run times
 
-One conversion on transistors takes about 13 s of one core. `make
-conversion` on 2026-12-24 took 93 s of CPU for its reset and seven
-conversions at tt, operating point and netlist parsing included.
+One conversion on transistors at tt takes about CONV_S s of one core at the
+benches' reltol of 1e-4 (`make conversion` on 2026-12-25: CONV_TOTAL s of
+CPU for its reset and seven conversions, operating point and netlist
+parsing included). The convergence bench's tenfold tighter stage takes
+about 2.8 times as long.
 
-The whole of `.ci/run` took 805 s (13.4 min) of wall time on 8 cores in a
-fresh clone with an empty HOME on 2026-12-24, of which the sign-off run
-took about 12.5 min. The comparator bench is the longest part of it, with
-23 runs of about 2.3 min each (20 mismatch samples and three corners).
+The whole of `.ci/run` took 2603 s (43 min) of wall time on 8 cores in a
+fresh clone with an empty HOME on 2026-12-25, over the 30 minutes that CI
+aims at. Another sign-off run shared the machine for its first quarter
+hour. The last 20 minutes ran only the two common-mode telemetry runs and
+the two convergence runs, which the sign-off starts after the rows of the
+specification. The convergence bench now runs its two stages side by side.
 
 ## 4. Layout of the project
 
@@ -104,11 +138,12 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: brasa_frontend, brasa_comparator and brasa_dac_driver drawn by hand, brasa_cdac_array typed out by its script |
-| `scripts/` | script that types out the regular array schematic |
+| `scripts/` | script that types out the regular array schematic and the layout's plan, the layout picture, the crossing table |
+| `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`) |
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
-| `tests/` | controller testbench, tester and measurement tests, netlist checks |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
+| `signoff/` | sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
+| `doc/` | design review table, design notes, the array's datasheet and its picture |
