@@ -118,8 +118,8 @@ recorded in the design notes, as shown in the following table.
 
 ## 3. Run times
 
-One conversion on transistors at tt takes about CONV_S s of one core at the
-benches' reltol of 1e-4 (`make conversion` on 2026-12-25: CONV_TOTAL s of
+One conversion on transistors at tt takes about 18 s of one core at the
+benches' reltol of 1e-4 (`make conversion` on 2026-12-25: 137 s of
 CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
@@ -142,7 +142,7 @@ The following table lists where each part lives.
 | `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`) |
+| `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`), configurations for the runs outside CI (`crossings.toml`, `weights_mismatch.toml`) |
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
 | `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
 | `signoff/` | sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
