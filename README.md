@@ -27,7 +27,7 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-25 (commit c66c243). The
+that `.ci/run` made in a fresh clone on 2026-12-25 (commit 85d1291). The
 DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
 through d_cosim. The converter benches run at reltol 1e-4, where the
@@ -124,12 +124,12 @@ CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
-The whole of `.ci/run` took 2603 s (43 min) of wall time on 8 cores in a
-fresh clone with an empty HOME on 2026-12-25, over the 30 minutes that CI
-aims at. Another sign-off run shared the machine for its first quarter
-hour. The last 20 minutes ran only the two common-mode telemetry runs and
-the two convergence runs, which the sign-off starts after the rows of the
-specification. The convergence bench now runs its two stages side by side.
+The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
+a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
+that CI aims at. The sign-off run of the converter took 1721 s of it. Its
+last ten minutes run only the two common-mode telemetry runs, which the
+sign-off starts after the rows of the specification, at about 17 minutes
+each.
 
 ## 4. Layout of the project
 
