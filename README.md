@@ -126,10 +126,9 @@ about 2.8 times as long.
 
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
-that CI aims at. The sign-off run of the converter took 1721 s of it. Its
-last ten minutes run only the two common-mode telemetry runs, which the
-sign-off starts after the rows of the specification, at about 17 minutes
-each.
+that CI aims at. The sign-off run of the converter took 1721 s of it. At
+its end it runs only the two common-mode telemetry runs, which the
+sign-off starts after the rows of the specification.
 
 ## 4. Layout of the project
 
