@@ -2,9 +2,7 @@
 # test_comparator_deck.py    Comparator bench measurements on a stand-in
 # ----------------------------------------------------------------------
 
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "standins"))
 
 import comparator as standin  # noqa: E402
+import deck as bench  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LSB = 2.4 / 1024
 VDD = 1.8
 
@@ -23,23 +21,13 @@ VDD = 1.8
 def run_deck(folder, deck, **settings):
     """The bench with the comparator and kit cells replaced, at 1.8 V."""
     folder.mkdir(exist_ok=True)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     for name in (deck, "comparator_fixture.spice"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     (folder / "standin.spice").write_text(standin.library(**settings))
     text = (folder / deck).read_text()
     title, rest = text.split("\n", 1)
     (folder / deck).write_text(f"{title}\n.param vdd={VDD}\n.include standin.spice\n{rest}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        if match := FIGURE.match(line.strip()):
-            figures[match[1]] = float(match[2])
-    errors = [line for line in output.splitlines() if "error" in line.lower()]
-    return figures, errors, output
+    return bench.run(folder, deck)
 
 
 def clean_run(folder, deck, **settings):

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,11 +11,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "standins"))
 
+import deck as bench  # noqa: E402
 import frontend as standin  # noqa: E402
 from frontend import VDD, TRACKS, WINDOW, HALF  # noqa: E402
 
 DECK = ROOT / "benches" / "frontend.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # device numbers of the bench's list
 SOFT_MP1 = 1
@@ -28,8 +26,6 @@ STIFF_MN5 = 120
 
 def run_deck(folder, soft, stiff):
     """The bench with its front ends, arrays and buffers replaced; figures and error lines."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = DECK.read_text()
     assert ".include ../spice/brasa_cdac.spice" in text, "the bench no longer includes the DAC level"
     text = text.replace(".include ../spice/brasa_cdac.spice", ".include standin.spice")
@@ -39,16 +35,7 @@ def run_deck(folder, soft, stiff):
     assert count == 1, "the bench has no xstiff instance"
     (folder / "standin.spice").write_text(standin.library(soft, stiff))
     (folder / "frontend.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    result = subprocess.run(["ngspice", "-b", "frontend.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    errors = [line for line in output.splitlines() if "error" in line.lower()]
-    return figures, errors, output
+    return bench.run(folder, "frontend.sp")
 
 
 def clean_run(folder, soft, stiff):
