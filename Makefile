@@ -72,7 +72,7 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion signoff drift-span crossings
+.PHONY: cosim test logic-test python-packages conversion signoff drift-span weights-mismatch crossings
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
@@ -112,7 +112,6 @@ drift-span: netlist cosim layout
 WEIGHT_SAMPLES := 10
 WEIGHT_RUNS    := $(BUILD)/weights_mismatch
 
-.PHONY: weights-mismatch
 weights-mismatch: netlist layout
 	signoff sim benches/weights_mismatch.toml dac -j 2 --samples $(WEIGHT_SAMPLES) --out $(WEIGHT_RUNS)
 	python3 measure/weight_table.py $(WEIGHT_RUNS)/spec/dac > $(WEIGHT_RUNS)/weights.md

@@ -181,9 +181,10 @@ def startup(records, phases, settled_after=3):
 def code_changes(first, second, phase):
     """Number of inputs of the phase whose codes differ between two runs
     of the same procedure."""
-    pairs = list(zip(of_phase(first, phase), of_phase(second, phase)))
-    if len(of_phase(first, phase)) != len(of_phase(second, phase)):
+    ones, others = of_phase(first, phase), of_phase(second, phase)
+    if len(ones) != len(others):
         raise MeasureError(f"the two runs hold different numbers of {phase} conversions")
+    pairs = list(zip(ones, others))
     if any(one.input_lsb != other.input_lsb for one, other in pairs):
         raise MeasureError(f"the two runs converted different {phase} inputs")
     return sum(one.code != other.code for one, other in pairs)
