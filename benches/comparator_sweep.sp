@@ -147,7 +147,6 @@ meas tran supply_current avg i(vsupply) from=40u to=50u
 * figures
 let lsb_mv = 2400 / 1024
 let offset_mv = trip_0 * 1e3
-let half_span = (trip_p15 - trip_m15) / 2
 let step_lsb = (trip_p15 - trip_m15) / 30 * 1e3 / lsb_mv
 let decision_ns = rise_time * 1e9
 if fall_time > rise_time
