@@ -16,9 +16,8 @@
 .param input_common = 0.6 input_offset = 0
 
 * The supplies may ramp from supply_start; reset is released at release.
-* The clock starts at clock_from.
 .param supply_start = {vdd} reference_start = {vref}
-.param ramp_from = 1u ramp_to = 1.5u release = 2u clock_from = 0
+.param ramp_from = 1u ramp_to = 1.5u release = 2u
 
 * supplies behind their source impedance
 vsupply    supply    0    pwl(0 {supply_start} {ramp_from} {supply_start} {ramp_to} {vdd})
@@ -27,7 +26,7 @@ vreference reference 0    pwl(0 {reference_start} {ramp_from} {reference_start} 
 rreference reference vref 500
 
 * clock and reset, behind 1 kOhm
-vclock clock_source 0    pulse(0 {vdd} {clock_from} 2n 2n {period / 2 - 2n} {period})
+vclock clock_source 0    pulse(0 {vdd} 0 2n 2n {period / 2 - 2n} {period})
 rclock clock_source clock_in 1k
 vreset reset_source 0    pwl(0 0 {release} 0 {release + 2n} {vdd})
 rreset reset_source reset_n  1k

@@ -44,8 +44,10 @@ vrise       rise_source 0           pwl(0 {vdd} 2300n {vdd} {2300n+edge} 0)
 rrise       rise_source rise_in     1k
 xrise       rise_in 0 0 vdd vdd     rise_d8b  sky130_fd_sc_hd__buf_2
 
-* Each held-side input from B8A to B1B steps once, 150 ns apart from
-* 3.4 us. A halves fall from VREF and B halves rise to it.
+* Each held-side input from B8A to B1B steps once, 300 ns apart from
+* 3.4 us, so that each plate and the plates it couples to have settled
+* before the next step (150 ns left 0.03 LSB of charge in flight at
+* ss_cold). A halves fall from VREF and B halves rise to it.
 .subckt step_input OUT VDD start=0 at=1
 vstep       source  0               pwl(0 {start} {at} {start} {at+edge} {vdd-start})
 rstep       source  in              1k
@@ -53,21 +55,21 @@ xbuffer     in 0 0 VDD VDD          OUT       sky130_fd_sc_hd__buf_2
 .ends step_input
 
 xstep8a     held_d8a vdd            step_input start=0     at=3400n
-xstep8b     held_d8b vdd            step_input start={vdd} at=3550n
-xstep7a     held_d7a vdd            step_input start=0     at=3700n
-xstep7b     held_d7b vdd            step_input start={vdd} at=3850n
-xstep6a     held_d6a vdd            step_input start=0     at=4000n
-xstep6b     held_d6b vdd            step_input start={vdd} at=4150n
-xstep5a     held_d5a vdd            step_input start=0     at=4300n
-xstep5b     held_d5b vdd            step_input start={vdd} at=4450n
-xstep4a     held_d4a vdd            step_input start=0     at=4600n
-xstep4b     held_d4b vdd            step_input start={vdd} at=4750n
-xstep3a     held_d3a vdd            step_input start=0     at=4900n
-xstep3b     held_d3b vdd            step_input start={vdd} at=5050n
-xstep2a     held_d2a vdd            step_input start=0     at=5200n
-xstep2b     held_d2b vdd            step_input start={vdd} at=5350n
-xstep1a     held_d1a vdd            step_input start=0     at=5500n
-xstep1b     held_d1b vdd            step_input start={vdd} at=5650n
+xstep8b     held_d8b vdd            step_input start={vdd} at=3700n
+xstep7a     held_d7a vdd            step_input start=0     at=4000n
+xstep7b     held_d7b vdd            step_input start={vdd} at=4300n
+xstep6a     held_d6a vdd            step_input start=0     at=4600n
+xstep6b     held_d6b vdd            step_input start={vdd} at=4900n
+xstep5a     held_d5a vdd            step_input start=0     at=5200n
+xstep5b     held_d5b vdd            step_input start={vdd} at=5500n
+xstep4a     held_d4a vdd            step_input start=0     at=5800n
+xstep4b     held_d4b vdd            step_input start={vdd} at=6100n
+xstep3a     held_d3a vdd            step_input start=0     at=6400n
+xstep3b     held_d3b vdd            step_input start={vdd} at=6700n
+xstep2a     held_d2a vdd            step_input start=0     at=7000n
+xstep2b     held_d2b vdd            step_input start={vdd} at=7300n
+xstep1a     held_d1a vdd            step_input start=0     at=7600n
+xstep1b     held_d1b vdd            step_input start={vdd} at=7900n
 
 * ----------------------------------------------------------------------
 * Held side
@@ -108,7 +110,7 @@ save v(top_held) v(top_free) v(unit_d0) v(fall_d8a) v(rise_d8b) i(vhold)
 save v(xheld.b8a) v(xheld.b8b) v(xheld.b7a) v(xheld.b7b) v(xheld.b6a) v(xheld.b6b)
 save v(xheld.b5a) v(xheld.b5b) v(xheld.b4a) v(xheld.b4b) v(xheld.b3a) v(xheld.b3b)
 save v(xheld.b2a) v(xheld.b2b) v(xheld.b1a) v(xheld.b1b) v(xheld.b0)
-tran 0.2n 5800n 0 0.5n
+tran 0.2n 8200n 0 0.5n
 
 * unit charge from B0
 meas tran q_unit     integ i(vhold)    from=250n  to=750n
@@ -164,8 +166,8 @@ compose ideal values 128 128 64 64 32 32 16 16 8 8 4 4 2 2 1 1
 let capacitance = vector(16)
 let index = 0
 foreach net b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b
-  let step_from = 3370n + index * 150n
-  let step_to = step_from + 150n
+  let step_from = 3370n + index * 300n
+  let step_to = step_from + 300n
   meas tran q_$net      integ i(vhold)      from=$&step_from to=$&step_to
   meas tran before_$net find  v(xheld.$net) at=$&step_from
   meas tran after_$net  find  v(xheld.$net) at=$&step_to

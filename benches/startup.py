@@ -3,7 +3,6 @@
 # startup.py    First conversion after a supply ramp from 0 V
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 
 from converter_stage import measure, run_stage
@@ -16,15 +15,11 @@ STARTUP = 5
 RAMP = {"bench_mode": STARTUP, "supply_start": 0, "reference_start": 0, "ramp_from": "2u", "ramp_to": "12u", "release": "25u"}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--clock-from", default="0", help="clock start time, for example 12u")
-    options = parser.parse_args(argv)
+def main():
     try:
         worst = 0
         for stage, argument in (("high", 0), ("low", 1)):
-            parameters = RAMP | {"bench_argument": argument, "clock_from": options.clock_from}
-            records, _ = run_stage("start-up", stage, parameters, stop="100u")
+            records, _ = run_stage("start-up", stage, RAMP | {"bench_argument": argument}, stop="100u")
             worst = max(worst, measure.startup(records, [f"startup_{stage}"]))
             print(f"first_code_{stage} = {records.conversions[0].code}")
             print(f"settled_code_{stage} = {records.conversions[-1].code}")

@@ -361,13 +361,67 @@ a maximum passes. The bench now prints no unit figure below 1 fF.
 3.6 Weight errors of the extracted array
 ----------------------------------------
 
-On the extracted array the dac bench reads weight errors up to 0.080 LSB
+On the first drawn array the dac bench read weight errors up to 0.080 LSB
 at tt (B8B +0.080, B8A -0.059, B5B -0.059), 0.063 LSB at ss_cold and
 0.097 LSB at ff_hot, against 0.003 LSB on the schematic array and the
-project's row of 0.02 LSB. The extracted coupling from each bottom plate to
-TOP differs from net to net by up to 0.07 fF a unit, which is about 1 % of
-the unit. The row stays on the pending list until the top-plate straps
-are balanced over every net.
+project's row of 0.02 LSB. The extracted coupling from each bottom plate
+to TOP differed from net to net by up to 0.07 fF a unit.
+
+Cause. Extractions of the array with its bottom-plate wiring left out, one
+node a unit, gave a map of the coupling to TOP by site: 4 aF below the
+mean inside the array, 59 aF above it on the last active row (the via4
+landings and metal5 above it), 28 aF above it on the first row (the
+strap's wide end) and 88 aF below it on the last active column, whose
+bottom-plate metal4 has no top plate to its right. With the wiring drawn,
+extractions with the trunks left off (one node a net and row) showed the
+metal1 tracks in the outer slots coupling to the straps where they pass
+beneath them, up to 0.5 fF a track on the last active row, within the
+8 um halo of the metal5 above. The nets that hold the edge sites and the
+outer tracks read high or low accordingly.
+
+Fix, each step checked by an extraction of its own:
+
+- the strap is 1.18 um wide all along, as wide as the via4 landing, so
+  the first and last rows see the same metal4 as the others;
+- a metal2 strip on VSS under the straps, and metal4 plates on VSS in
+  the gaps between rows beside the straps, screen the tracks and stubs;
+  the bottom-plate stubs move 0.5 um away from the capacitor to make room
+  for the strip;
+- the ring rows stand 4 um further from the active rows, so the via4 and
+  metal5 of the top plate are farther from the last active row. The
+  worst weight error estimated from the extracted couplings, against a
+  unit of 7.8 fF, was 0.027, 0.020, 0.018 and 0.014 LSB for 0, 2, 3 and
+  4 um. Via4 and metal5 above every gap instead made it worse (0.036 LSB
+  in the same estimate), because their fringe reaches the tracks of every
+  row;
+- for the last active column, a metal4 line on VSS between all columns
+  first stood between each unit's bottom-plate metal4 and the next
+  column's top plate. It worked (0.014 LSB in the estimate) but added
+  0.26 pF from TOP to VSS with the other shields (array_pf 4.33 pF at tt,
+  from 4.11), about 5 % more gain error. The odd columns are now mirrored
+  instead, so columns pair bottom-plate side to bottom-plate side, 6.0 um
+  apart with a VSS line between the two metal4 strips, and plain side to
+  plain side, 3.3 um apart, across the pairs. No bottom plate faces a top
+  plate of another column, the last active column included, and TOP sees
+  0.17 pF to VSS in all (0.011 LSB in the estimate).
+
+The cell is 169.6 x 76.3 um (12,942 um2), against 174.4 x 68.3 um before.
+The top-plate capacitance is 4.18 pF at tt (4.11 before), and the shields
+add bottom-plate capacitance to VSS, which slows the DAC's settling at tt
+from 33.6 to 39.8 ns, against 300 ns a cycle.
+
+The dac bench also stepped its plates 150 ns apart. At ss_cold the plates
+that a step couples to through the bottom-plate wiring were still
+recovering when the next window opened, which moved up to 0.03 LSB of
+charge from one capacitor's window into the next (B7A -0.033 LSB on an
+intermediate layout; the schematic array, without that coupling, read
+0.005 LSB). The steps are now 300 ns apart, which gave 0.011 LSB at
+ss_cold on that layout against 0.033.
+
+Result (``signoff sim signoff/brasa.toml dac`` at each corner, extracted
+array, 2026-12-25): 0.0109 LSB at tt, 0.0092 LSB at ss_cold and
+0.0127 LSB at ff_hot (B6B high and B5B low at every corner), against
+0.02. The row is met.
 
 3.7 Weight errors at mismatch seeds
 -----------------------------------
@@ -577,10 +631,22 @@ went away with the bridge threshold at 0.9 V, with the clock held until
 32). The stage runner now fails on such lines. With the extracted array
 and reltol 1e-4 the start-up stages run clean at ff_hot but log the same
 lines at tt and ss_cold (at 5.73 us at tt), with 993 at every conversion.
-The bench with the clock held until 12 us, after the ramp, runs clean at
-every corner and reads the same codes (993 and 30 at tt). It stands in as
-the row startup_late_clock, and the startup row stays on the pending list
-with a reason that names the simulator.
+The bench with the clock held until 12 us, after the ramp, ran clean at
+every corner and read the same codes (993 and 30 at tt), and stood in as a
+row while the startup row stayed on the pending list.
+
+Fix. Under reset the controller's EQ followed the clock, so EQ was its one
+output that switched while the supply ramped, and each of its edges is an
+event that d_cosim hands to ngspice at the event's own time. The message
+came at such an edge (XSPICE 5.72855 us, Cosim 5.72866 us at tt). EQ now
+stays high under reset, so the comparator is held equalised and no output
+of the controller switches during the ramp. With the paired-column array
+(note 3.6) the old controller still logged the message at tt at the same
+instant, and the new one runs clean at all three corners (``signoff sim
+signoff/brasa.toml startup`` at tt, ss_cold and ff_hot on 2026-12-25,
+first and settled codes 1005 and 18 at tt, 1003 and 20 at ss_cold, 1009
+and 14 at ff_hot, 0 LSB). The startup row is met, and the late-clock
+stand-in and its bench are removed.
 
 4.14 Sampling error read zero without a step
 --------------------------------------------

@@ -5,8 +5,9 @@ BRASA design review of the plan
 The plan was reviewed before design work by reading and arithmetic, with
 no simulation. Each finding below keeps its failing case, its severity, the
 fix that the design carries, and the test or run that covers it. Rows C1 to
-C4 come from a second reading of the plan, and rows D1 to D7 from a review
-of the first whole converter, which ran its benches and cases beyond them. A cover marked *pending* names a
+C4 come from a second reading of the plan, rows D1 to D7 from a review
+of the first whole converter, which ran its benches and cases beyond them,
+and rows D8 to D10 from runs of the drawn array and of the power-up. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -195,4 +196,33 @@ The findings and their covers are listed in the following table.
        figures.
      - ``tests/test_comparator_deck.py`` and the tests of the dac,
        sampling and frontend decks.
+   * - D8
+     - On the first drawn array the switched capacitors' weights are off by
+       up to 0.080 LSB at tt and 0.097 LSB at ff_hot, because the coupling
+       from each bottom plate to TOP differs from net to net: edge rows
+       under the via4 and metal5, the last column without a top plate
+       beside it, and outer tracks under the straps.
+     - serious
+     - Odd columns mirrored into pairs, straps as wide as a via4 landing,
+       metal2 and metal4 shields on VSS over the tracks, and the ring
+       rows 4 um further out (design note 3.6).
+     - Project row ``dac_weights`` on the extracted array at every
+       corner; ``signoff/brasa_array.toml``.
+   * - D9
+     - The dac bench stepped its plates 150 ns apart, so at ss_cold charge
+       from plates still recovering through the bottom-plate coupling fell
+       into the next capacitor's window (0.03 LSB).
+     - minor
+     - Steps 300 ns apart (design note 3.6).
+     - Project row ``dac_weights`` at ss_cold; the dac deck's known-answer
+       tests.
+   * - D10
+     - With the clock running during the supply ramp, the start-up runs at
+       tt and ss_cold log "XSPICE time is behind vtime" at an edge of EQ,
+       which followed the clock under reset, so the startup row is void.
+     - serious
+     - EQ stays high under reset, so no controller output switches during
+       the ramp (design note 4.13).
+     - Locked row ``startup`` at every corner; the stage runner's error
+       scan.
 

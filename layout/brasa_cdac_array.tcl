@@ -8,11 +8,17 @@ set gds_file    build/layout/brasa_cdac_array.gds
 # ----------------------------------------------------------------------
 # Geometry, um
 # ----------------------------------------------------------------------
-# The kit's unit brings its bottom plate out on metal3 1.66 um right of
-# the capacitor, and other metal3 must stay 1.34 um from a capacitor
-# (capm.11), so the column pitch is 4.8 um against 3.5 um for the rows.
+# The kit's unit brings its bottom plate out on metal3 and metal4 1.66 um
+# beside the capacitor. Odd columns are mirrored, so that columns face
+# each other in pairs, bottom-plate side to bottom-plate side 6.0 um
+# apart, and plain side to plain side 3.3 um apart across the pairs. No
+# bottom plate then faces another column's top plate. Other metal3 must
+# stay 1.34 um from a capacitor (capm.11), which sets the 3.3 um; the
+# 6.0 um leaves room for a VSS line between the two bottom-plate metal4
+# strips.
 
-set pitch_x         4.80
+set pair_inner      6.00
+set pair_outer      3.30
 set pitch_y         3.50
 
 set tracks          10
@@ -21,12 +27,20 @@ set track_width     0.14
 set trunk_pitch     0.60
 set trunk_width     0.30
 set strap_width     1.60
+set strap4_width    1.18
+
+# The ring rows stand 4 um further from the active rows than the pitch,
+# so that the top-plate via4 and metal5 sit far enough from the last
+# active row's plates and tracks (design note 3.6).
+set edge_gap        4.00
 
 # track slots from the row centre outwards
 set slot_order      {4 5 3 6 2 7 1 8 0 9}
 
-# bottom-plate via2, from the capacitor's right edge, even and odd rows
-set tap_offsets     {0.105 0.655}
+# bottom-plate via2, from the capacitor's edge on its bottom-plate side,
+# even and odd rows; far enough out that the metal2 shield under the
+# straps reaches 1.1 um from the column centre
+set tap_offsets     {0.605 1.155}
 
 # trunk order from the array outwards
 set left_nets       {B0 B1A B2A B3A B4A B5A B6A B7A B8A}
@@ -51,8 +65,18 @@ proc port_label {net index layer x1 y1 x2 y2} {
     port make $index
 }
 
-proc centre_x {column} { return [expr {$column * $::pitch_x}] }
-proc centre_y {row}    { return [expr {$row * $::pitch_y}] }
+proc centre_x {column} {
+    return [expr {($column / 2) * ($::pair_inner + $::pair_outer) + ($column % 2) * $::pair_inner}]
+}
+
+# 1 for a mirrored column, whose bottom plate comes out on the left
+proc mirrored {column} { return [expr {$column % 2}] }
+proc centre_y {row} {
+    set y [expr {$row * $::pitch_y}]
+    if {$row == 0} { set y [expr {$y - $::edge_gap}] }
+    if {$row == $::last_row} { set y [expr {$y + $::edge_gap}] }
+    return $y
+}
 
 proc trunk_x {net} {
     set index [lsearch $::left_nets $net]
@@ -68,6 +92,9 @@ proc on_left {net} { expr {[lsearch $::left_nets $net] >= 0} }
 
 proc tap_x {row column} {
     set offset [lindex $::tap_offsets [expr {$row % 2}]]
+    if {[mirrored $column]} {
+        return [expr {[centre_x $column] - $::side / 2 - $offset - 0.28}]
+    }
     return [expr {[centre_x $column] + $::side / 2 + $offset}]
 }
 
@@ -102,8 +129,8 @@ if {[array size net] != $active_rows * $active_columns} {
 set last_column [expr {$site_columns - 1}]
 set last_row    [expr {$site_rows - 1}]
 set left_edge   [expr {[centre_x 0] - 2.45}]
-set right_edge  [expr {[centre_x $last_column] + 3.60}]
-set port_y      -4.0
+set right_edge  [expr {[centre_x $last_column] + 2.45}]
+set port_y      [expr {[centre_y 0] - 4.0}]
 
 # ----------------------------------------------------------------------
 # Unit cell from the kit's generator
@@ -125,6 +152,7 @@ load brasa_cdac_array
 
 set pad         [expr {$side / 2 - 0.195}]
 set plate_end   [expr {$side / 2 + 1.64}]
+set cell_half   [expr {$side / 2 + 0.2 + 0.73}]
 
 # ----------------------------------------------------------------------
 # Units, dummy ring included
@@ -132,10 +160,17 @@ set plate_end   [expr {$side / 2 + 1.64}]
 
 for {set row 0} {$row < $site_rows} {incr row} {
     for {set column 0} {$column < $site_columns} {incr column} {
-        set x [expr {[centre_x $column] - $side / 2 - 0.2}]
         set y [expr {[centre_y $row] - $side / 2 - 0.2}]
-        box position [um $x] [um $y]
-        getcell brasa_cdac_unit
+        if {[mirrored $column]} {
+            set x [expr {[centre_x $column] + $side / 2 + 0.2 - 2 * $cell_half}]
+            box position [um $x] [um $y]
+            getcell brasa_cdac_unit
+            sideways
+        } else {
+            set x [expr {[centre_x $column] - $side / 2 - 0.2}]
+            box position [um $x] [um $y]
+            getcell brasa_cdac_unit
+        }
         identify c_${row}_${column}
     }
 }
@@ -147,7 +182,7 @@ for {set row 0} {$row < $site_rows} {incr row} {
 # contact, and the ring's metal4 runs all the way round.
 
 set ring_left   [expr {[centre_x 0] - $pad}]
-set ring_right  [expr {[centre_x $last_column] + $plate_end}]
+set ring_right  [expr {[centre_x $last_column] + $pad}]
 foreach row [list 0 $last_row] {
     set y [centre_y $row]
     rect metal4 $ring_left [expr {$y - 0.5}] $ring_right [expr {$y + 0.5}]
@@ -157,28 +192,31 @@ foreach column [list 0 $last_column] {
     rect metal4 [expr {$x - $pad}] [centre_y 0] [expr {$x + $pad}] [centre_y $last_row]
     for {set row 1} {$row < $last_row} {incr row} {
         set y [centre_y $row]
-        rect metal4 [expr {$x - $pad}] [expr {$y - 0.5}] [expr {$x + $plate_end}] [expr {$y + 0.5}]
+        if {[mirrored $column]} {
+            rect metal4 [expr {$x - $plate_end}] [expr {$y - 0.5}] [expr {$x + $pad}] [expr {$y + 0.5}]
+        } else {
+            rect metal4 [expr {$x - $pad}] [expr {$y - 0.5}] [expr {$x + $plate_end}] [expr {$y + 0.5}]
+        }
     }
 }
 
 # ----------------------------------------------------------------------
 # Top plates
 # ----------------------------------------------------------------------
-# A metal4 strap a column joins the top plates, narrow between units to
-# keep off the bottom-plate tracks below. Magic refuses via4 on a
-# capacitor contact, so each strap reaches metal5 beyond the last active
-# row, and metal5 crosses the ring to the bar. The strap runs as far past
-# the first row, so that both end units see the same wiring.
+# A metal4 strap a column joins the top plates. It is as wide as the
+# via4 landing all along, so that every gap between rows holds the same
+# top-plate metal. Magic refuses via4 on a capacitor contact, so each
+# strap reaches metal5 in the gap beyond the last active row, and metal5
+# crosses the ring to the bar. The strap runs as far past the first row,
+# so that both end rows see the same metal4.
 
-set neck        0.50
-set via4_y      [expr {[centre_y [expr {$last_row - 1}]] + $pitch_y / 2}]
-set strap_end   [expr {[centre_y 1] - $pitch_y / 2 - 0.59}]
+set via4_y      [expr {([centre_y [expr {$last_row - 1}]] + [centre_y $last_row]) / 2}]
+set strap_end   [expr {([centre_y 0] + [centre_y 1]) / 2 - 0.59}]
 set bar_bottom  [expr {[centre_y $last_row] + $side / 2 + 0.7}]
 set bar_top     [expr {$bar_bottom + $strap_width}]
 for {set column 1} {$column < $last_column} {incr column} {
     set x [centre_x $column]
-    rect metal4 [expr {$x - $neck / 2}] $strap_end [expr {$x + $neck / 2}] [expr {$via4_y + 0.59}]
-    rect metal4 [expr {$x - 0.59}] $strap_end [expr {$x + 0.59}] [expr {$strap_end + 1.18}]
+    rect metal4 [expr {$x - $strap4_width / 2}] $strap_end [expr {$x + $strap4_width / 2}] [expr {$via4_y + 0.59}]
     rect via4 [expr {$x - 0.59}] [expr {$via4_y - 0.59}] [expr {$x + 0.59}] [expr {$via4_y + 0.59}]
     rect metal5 [expr {$x - $strap_width / 2}] [expr {$via4_y - 0.71}] [expr {$x + $strap_width / 2}] $bar_top
 }
@@ -271,6 +309,48 @@ foreach name [concat $left_nets $right_nets] {
 }
 
 # ----------------------------------------------------------------------
+# Shields on VSS
+# ----------------------------------------------------------------------
+# Every bottom plate should see the same top-plate metal, so the wiring
+# that differs from net to net is screened from TOP (design note 3.6):
+# - a metal2 strip under the two straps of each pair of plain sides
+#   covers the tracks where they pass beneath the straps, and a metal2
+#   bar below the array joins the strips to the VSS trunk;
+# - a metal4 line runs between the two bottom-plate strips of each pair;
+# - metal4 plates fill each gap between rows on the bottom-plate sides,
+#   beside the straps, over the tracks and stubs, and meet that line.
+
+set shield_bottom [expr {[centre_y 0] - 2.2}]
+set shield_top    [expr {[centre_y $last_row] + 1.2}]
+# 0.28 um from the stubs and their via1 landings (met2.3b, over 3 um wide)
+for {set column 1} {$column < $last_column} {incr column 2} {
+    rect metal2 [expr {[centre_x $column] - 1.1}] $shield_bottom \
+        [expr {[centre_x [expr {$column + 1}]] + 1.1}] $shield_top
+}
+rect metal2 [expr {[centre_x 1] - 1.1}] [expr {$shield_bottom - 0.4}] \
+    [expr {[trunk_x VSS] + $trunk_width / 2}] $shield_bottom
+
+for {set column 0} {$column < $last_column} {incr column 2} {
+    set x [expr {[centre_x $column] + $pair_inner / 2}]
+    rect metal4 [expr {$x - 0.15}] [centre_y 0] [expr {$x + 0.15}] [centre_y $last_row]
+}
+
+for {set row 0} {$row < $last_row} {incr row} {
+    set y1 [expr {[centre_y $row] + 1.315}]
+    set y2 [expr {[centre_y [expr {$row + 1}]] - 1.315}]
+    # under 3 um tall in the end gaps (met4.5b), beside the active row
+    if {$row == 0} { set y1 [expr {max($y1, $y2 - 2.8)}] }
+    if {$row == $last_row - 1} { set y2 [expr {min($y2, $y1 + 2.8)}] }
+    for {set column 0} {$column < $last_column} {incr column 2} {
+        set x1 [expr {[centre_x $column] + $strap4_width / 2 + 0.4}]
+        set x2 [expr {[centre_x [expr {$column + 1}]] - $strap4_width / 2 - 0.4}]
+        if {$column == 0} { set x1 [expr {[centre_x 0] + $pad + 0.4}] }
+        if {$column + 1 == $last_column} { set x2 [expr {[centre_x $last_column] - $pad - 0.4}] }
+        rect metal4 $x1 $y1 $x2 $y2
+    }
+}
+
+# ----------------------------------------------------------------------
 # VSS: ring and substrate
 # ----------------------------------------------------------------------
 # The lower right ring unit joins the ring to the VSS trunk, and one
@@ -278,8 +358,9 @@ foreach name [concat $left_nets $right_nets] {
 
 set vss_x [trunk_x VSS]
 set x [tap_x 0 $last_column]
-rect via2 $x -0.14 [expr {$x + 0.28}] 0.14
-rect metal2 [expr {$x - 0.045}] -0.14 [expr {$vss_x + $trunk_width / 2}] 0.14
+set y [centre_y 0]
+rect via2 $x [expr {$y - 0.14}] [expr {$x + 0.28}] [expr {$y + 0.14}]
+rect metal2 [expr {$x - 0.045}] [expr {$y - 0.14}] [expr {$vss_x + $trunk_width / 2}] [expr {$y + 0.14}]
 
 set tap_y [expr {$port_y - 1.2}]
 rect metal2 [expr {$vss_x - $trunk_width / 2}] [expr {$tap_y + 0.2}] [expr {$vss_x + $trunk_width / 2}] $port_y

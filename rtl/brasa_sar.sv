@@ -77,8 +77,10 @@ module brasa_sar (
   // half-cycle strobes
   // Both are high only while the clock is low, in the second half of
   // their cycle. The window flops change on the rising edge, when the
-  // clock term is already low, so neither strobe can glitch.
+  // clock term is already low, so neither strobe can glitch. Under reset
+  // EQ stays high, so the comparator is held equalised and no output
+  // switches while the supply ramps.
   assign cmpclk = compare_window & ~clk;
-  assign eq     = reset_window & ~clk;
+  assign eq     = reset_window & (~clk | ~rst_n);
 
 endmodule
