@@ -406,9 +406,12 @@ Fix, each step checked by an extraction of its own:
   0.17 pF to VSS in all (0.011 LSB in the estimate).
 
 The cell is 169.6 x 76.3 um (12,942 um2), against 174.4 x 68.3 um before.
-The top-plate capacitance is 4.18 pF at tt (4.11 before), and the shields
-add bottom-plate capacitance to VSS, which slows the DAC's settling at tt
-from 33.6 to 39.8 ns, against 300 ns a cycle.
+The top-plate capacitance is 4.18 pF at tt (4.11 before), and less of it
+switches, so the gain error of the telemetry bench grew from 2.12 % to
+4.78 % at tt and from 1.99 % to 5.64 % at ff_hot (sign-off runs of
+``.ci/run`` at commits 85d1291 and 3459ec9). The shields also add
+bottom-plate capacitance to VSS, which slows the DAC's settling at tt from
+33.6 to 39.8 ns, against 300 ns a cycle.
 
 The dac bench also stepped its plates 150 ns apart. At ss_cold the plates
 that a step couples to through the bottom-plate wiring were still

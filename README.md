@@ -27,7 +27,7 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-25 (commit 85d1291). The
+that `.ci/run` made in a fresh clone on 2026-12-25 (commit 3459ec9). The
 DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
 through d_cosim. The converter benches run at reltol 1e-4, where the
@@ -39,19 +39,19 @@ the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unit capacitor of the DAC array, extracted | at most 10 fF | 7.88 fF | 9.54 fF | 6.46 fF | met |
+| Unit capacitor of the DAC array, extracted | at most 10 fF | 7.82 fF | 9.47 fF | 6.39 fF | met |
 | Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.008 LSB | | | met |
-| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 0.008 LSB | 1.007 LSB | met |
-| Gain error, two outermost codes (reported) | none | 2.12 % | 2.11 % | 1.99 % | reported |
-| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.70 to 0.10 LSB | | | met |
+| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 0.008 LSB | 1.006 LSB | met |
+| Gain error, two outermost codes (reported) | none | 4.78 % | 4.20 % | 5.64 % | reported |
+| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.66 to 0.13 LSB | | | met |
 | Offset before trim, same samples (reported) | none | -2.23 to 1.62 LSB | | | reported |
-| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.98 to 0.21 LSB | | | met |
+| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.97 to 0.21 LSB | | | met |
 | Comparator offset, mean and 3 sigma, 20 samples, over the trim half-span | within 1 | -0.42 to 0.31 | | | met |
-| Full-scale step error at the end of track | at most 0.5 LSB | | 0.155 LSB | | met |
+| Full-scale step error at the end of track | at most 0.5 LSB | | 0.156 LSB | | met |
 | Least switch gate-source voltage, share of VDD | at least 0.85 | 0.908 | 0.901 | 0.895 | met |
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
-| First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
-| Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
+| First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| Supply and reference power at 100 kS/s | at most 12 uW | 2.41 uW, analog only | | | open: controller not simulated |
 | Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
@@ -62,9 +62,8 @@ the project's own.
 | Trip point after a forced high less after a forced low decision | within 0.1 LSB | -0.003 LSB | 0.000 LSB | -0.003 LSB | met |
 | Codes 48 LSB beyond full scale | 1023 and 0 | yes | yes | yes | met |
 | Codes that move at tenfold tighter settings, 0.7 V common mode | none | 0 | 0 | | met |
-| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.007 and 0.008 LSB | | | met |
-| Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.080 LSB | 0.063 LSB | 0.097 LSB | missed |
-| Start-up with the clock held until the supplies are up | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.008 and 0.008 LSB | | | met |
+| Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.011 LSB | 0.009 LSB | 0.013 LSB | met |
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -73,11 +72,9 @@ fault caught by LVS. Its datasheet is `doc/brasa_cdac_array.rst`.
 
 At ff_hot the telemetry error is set by a step of about 2 LSB across
 midscale, which is inside the row but over the 1 LSB that the design aims
-at. Its cause is not confirmed (design note 2.10). The weight errors of the
-extracted array come from top-plate coupling that differs from net to net.
-At tt and ss_cold both start-up stages log "XSPICE time is behind vtime"
-during the supply ramp, which voids the runs, and the same power-up with
-the clock started after the ramp stands in.
+at. Its cause is not confirmed (design note 2.10). The gain error grew from
+about 2 % to about 5 % with the shields that balance the array's weights,
+which add capacitance from the top plates to VSS (design note 3.6).
 
 Rows that are not met, and parts that are not built yet, are listed with
 their figures in `signoff/pending`, which CI prints. The design notes in
@@ -124,11 +121,12 @@ CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
-The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
-a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
-that CI aims at. The sign-off run of the converter took 1721 s of it. At
-its end it runs only the two common-mode telemetry runs, which the
-sign-off starts after the rows of the specification.
+The whole of `.ci/run` took 1861 s (31.0 min) of wall time on 8 cores in
+a fresh clone with an empty HOME on 2026-12-25 (commit 3459ec9), just over
+the 30 minutes that CI aims at. The sign-off run of the converter took
+1678 s of it. Its longest runs are the five telemetry runs (720 to 824 s
+each) and the two convergence runs (about 665 s each, two threads), and it
+starts the two common-mode telemetry runs after every other run.
 
 ## 4. Layout of the project
 
