@@ -8,7 +8,7 @@ BUILD     := build
 CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-image
+.PHONY: all netlist layout layout-image flow
 all: netlist cosim layout
 
 # ----------------------------------------------------------------------
@@ -65,6 +65,22 @@ cosim: $(BUILD)/cosim/brasa_bench.vvp
 $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(COSIM_SOURCES)
+
+# ----------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ----------------------------------------------------------------------
+# The flow bench reads these reports, and the power bench simulates the
+# final netlist, so CI runs the flow once, here.
+
+FLOW_SOURCES := rtl/brasa_sar.sv flow/config.mk flow/brasa_sar.sdc flow/timing.tcl \
+                flow/run_flow.sh flow/flow_figures.py
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_CORES   ?= 2
+
+flow: $(BUILD)/flow/brasa_sar.v
+
+$(BUILD)/flow/brasa_sar.v: $(FLOW_SOURCES)
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) FLOW_CORES=$(FLOW_CORES) flow/run_flow.sh $(BUILD)/flow
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
