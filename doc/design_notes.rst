@@ -69,6 +69,43 @@ the highest input below it, and the bench prints that span as
 ``edge_spread_lsb`` (telemetry) or ``offset_spread_lsb`` (trim and drift).
 Monotonic records give the same transitions as before and a spread of 0.
 
+1.7 Strobes timed as generated clocks
+--------------------------------------
+
+CMPCLK and EQ are CLK gated by the window flip-flops (a nor2b_1 and an
+a21boi_0 after synthesis). The first constraints declared each strobe a
+generated clock on its port, so that OpenSTA would infer a gating check on
+its gate. OpenSTA inferred none, because a gate that drives a port is not
+part of the clock network, and check_setup then found both ports
+unconstrained. A generated clock on the gate's output pin drew
+"missing paths from master clock", and with gating checks enabled one
+report stopped with signal 11 inside the generated-clock search. The ports
+are now timed as the clock used as data against the falling edge, within
+50 ns of their clock edge like the data outputs, and the path from each
+window flip-flop to its strobe is false because the gate is shut while the
+flip-flop changes. The margin of each enable against CLK at its gate is
+not timed by any check.
+
+1.8 Flow figures from an earlier route pass
+-------------------------------------------
+
+The first version of the flow figure script took the last violation count
+that it could read in the route log. A garbled count in the final pass then
+gave the count of the pass before it (16 in the recorded log) instead of
+failing. Every line that reports a violation count must now be read, and
+a slack must be a plain number (a slack of "INF" was read as infinite
+slack before).
+
+1.9 Corners and reset timing of the controller flow
+---------------------------------------------------
+
+The kit's Liberty files stop at 100 C, so the flow's corners are
+ss_n40C_1v60 (slow) and ff_n40C_1v95 (fast). Neither reaches 125 C or the
+supply limits of 1.62 V and 1.98 V exactly. The controller has no reset
+synchroniser, and its constraints assume that RST_N is released within
+50 ns after a falling CLK edge, as every bench releases it. A release near
+a rising edge can violate the recovery time of the cycle counter.
+
 2. Comparator
 =============
 

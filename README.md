@@ -52,7 +52,7 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
 | Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
-| Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
+| Model SNDR, agreement | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
@@ -65,11 +65,25 @@ the project's own.
 | Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.007 and 0.008 LSB | | | met |
 | Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.080 LSB | 0.063 LSB | 0.097 LSB | missed |
 | Start-up with the clock held until the supplies are up | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+| Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
+| Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
+| Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.14 ns | | | met (no corner) |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.235 ns | | | met (no corner) |
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match, and the planted layout
 fault caught by LVS. Its datasheet is `doc/brasa_cdac_array.rst`.
+
+The controller rows come from `signoff sim signoff/brasa.toml logic`,
+`reset` and `flow` on 2026-12-25, outside a whole sign-off run. The
+logic bench closes the loop through the converter model in its ideal mode
+(83 conversions), the reset test runs the controller alone in Icarus, and
+the flow rows are OpenSTA's on the routed layout of `make flow` with the
+platform's extracted wiring, at ss_n40C_1v60 and ff_n40C_1v95 (design note
+1.9). The flow figures come from the reports of the build, which the
+bench refuses when they are older than the sources.
 
 At ff_hot the telemetry error is set by a step of about 2 LSB across
 midscale, which is inside the row but over the 1 LSB that the design aims
@@ -87,7 +101,8 @@ each.
 
 ## 2. Set-up
 
-The machine needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 and
+The machine needs ngspice 45, xschem, Magic, Icarus Verilog, Yosys and the
+OpenROAD flow scripts in `$FLOW_HOME`, Python 3 and
 the sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`, which
 runs KLayout and netgen for the drawn array. `signoff` is
 a required tool: its last line decides, and only `SIGNOFF PASS` is signed
@@ -102,6 +117,12 @@ Run the tests (controller testbench in Icarus, measurement and netlist
 tests in pytest):
 
     make test
+
+Harden the controller in the stock OpenROAD flow (sky130hd), which leaves
+the final gate-level netlist in `build/flow/brasa_sar.v` and the reports
+that the flow bench reads in `build/flow/`:
+
+    make flow
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and
 `.ci/run` does all three on a fresh machine.
@@ -124,6 +145,11 @@ CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
+`make flow` took 85 s of wall time and 110 s of CPU on two cores on
+2026-12-25, both corners' timing included. The controller bench and the
+reset test take under a second each. CI runs the flow once, in its build
+step, and the flow bench only reads its reports.
+
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
 that CI aims at. The sign-off run of the converter took 1721 s of it. At
@@ -141,7 +167,9 @@ The following table lists where each part lives.
 | `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`), configurations for the runs outside CI (`crossings.toml`, `weights_mismatch.toml`) |
+| `flow/` | the controller's OpenROAD flow: design configuration, constraints, timing script, figure script |
+| `model/` | real-number model of the analog core |
+| `benches/` | ngspice benches, the converter harness, the tester procedures, controller bench and reset test (`benches/logic/`), configurations for the runs outside CI (`crossings.toml`, `weights_mismatch.toml`) |
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
 | `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
 | `signoff/` | sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
