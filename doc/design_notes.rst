@@ -84,7 +84,12 @@ are now timed as the clock used as data against the falling edge, within
 50 ns of their clock edge like the data outputs, and the path from each
 window flip-flop to its strobe is false because the gate is shut while the
 flip-flop changes. The margin of each enable against CLK at its gate is
-not timed by any check.
+not timed by any check. A set_data_check between the gate's clock and
+enable pins was tried on the routed layout and paired the enable with a
+CLK edge one period away (-358 ns of setup slack at ff_n40C_1v95), so it
+is not used. Read on the same edge, those reports put the enable of
+CMPCLK 0.56 ns after the rising CLK edge at its gate at the fast corner
+and 0.85 ns at the slow one, without the clock uncertainty.
 
 1.8 Flow figures from an earlier route pass
 -------------------------------------------
