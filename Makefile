@@ -8,7 +8,7 @@ BUILD     := build
 CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-image flow
+.PHONY: all netlist layout layout-image flow gate-test
 all: netlist cosim layout
 
 # ----------------------------------------------------------------------
@@ -81,6 +81,22 @@ flow: $(BUILD)/flow/brasa_sar.v
 
 $(BUILD)/flow/brasa_sar.v: $(FLOW_SOURCES)
 	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) FLOW_CORES=$(FLOW_CORES) flow/run_flow.sh $(BUILD)/flow
+
+# Both controller benches on the final netlist, with the kit's functional
+# cell models at zero delay.
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_LOGIC  := $(BUILD)/flow/gate_logic
+
+gate-test: $(BUILD)/flow/brasa_sar.v
+	@mkdir -p $(GATE_LOGIC)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(GATE_LOGIC)/controller.vvp $(CELL_MODELS)/primitives.v \
+	    $(CELL_MODELS)/sky130_fd_sc_hd.v $< model/brasa_model.sv benches/logic/controller_bench.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(GATE_LOGIC)/reset.vvp $(CELL_MODELS)/primitives.v \
+	    $(CELL_MODELS)/sky130_fd_sc_hd.v $< benches/logic/reset_bench.sv
+	vvp -n $(GATE_LOGIC)/controller.vvp | tee $(GATE_LOGIC)/controller.log
+	vvp -n $(GATE_LOGIC)/reset.vvp | tee $(GATE_LOGIC)/reset.log
+	grep -q "^failures = 0$$" $(GATE_LOGIC)/controller.log
+	grep -q "^unknown_outputs = 0$$" $(GATE_LOGIC)/reset.log
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

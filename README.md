@@ -124,6 +124,11 @@ that the flow bench reads in `build/flow/`:
 
     make flow
 
+`make gate-test` runs the controller bench and the reset test on that
+netlist with the kit's functional cell models at zero delay. On
+2026-12-25 both passed there (0 failures in 83 conversions, 0 unknown
+outputs), as on the RTL.
+
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and
 `.ci/run` does all three on a fresh machine.
 
