@@ -87,9 +87,10 @@ flip-flop changes. The margin of each enable against CLK at its gate is
 not timed by any check. A set_data_check between the gate's clock and
 enable pins was tried on the routed layout and paired the enable with a
 CLK edge one period away (-358 ns of setup slack at ff_n40C_1v95), so it
-is not used. Read on the same edge, those reports put the enable of
-CMPCLK 0.56 ns after the rising CLK edge at its gate at the fast corner
-and 0.85 ns at the slow one, without the clock uncertainty.
+is not used. Read on the same edge, those reports on the first routed
+layout put the enable of CMPCLK 0.56 ns after the rising CLK edge at its
+gate at the fast corner and 0.85 ns at the slow one, without the clock
+uncertainty.
 
 1.8 Flow figures from an earlier route pass
 -------------------------------------------
@@ -107,9 +108,12 @@ slack before).
 The kit's Liberty files stop at 100 C, so the flow's corners are
 ss_n40C_1v60 (slow) and ff_n40C_1v95 (fast). Neither reaches 125 C or the
 supply limits of 1.62 V and 1.98 V exactly. The controller has no reset
-synchroniser, and its constraints assume that RST_N is released within
-50 ns after a falling CLK edge, as every bench releases it. A release near
-a rising edge can violate the recovery time of the cycle counter.
+synchroniser, so its constraints require RST_N to be released while CLK is
+low, at least 50 ns ahead of the rising edge. A release near a rising edge
+can violate the recovery time of the flip-flops. The converter benches
+release it 214 ns after a falling edge (2 us), and the controller benches
+36 ns after one. The startup bench releases it at 25 us, which is a rising
+edge of the bench clock.
 
 2. Comparator
 =============

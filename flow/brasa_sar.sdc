@@ -34,9 +34,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 100.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0   [get_ports cmp]
 
-# RST_N is released just after a falling clock edge, as in every bench,
-# so its recovery and removal checks are timed against that edge.
-set_input_delay -clock clk -clock_fall -max 50.0 [get_ports rst_n]
+# RST_N must be released while CLK is low, at least 50 ns ahead of the
+# rising edge, because the controller has no reset synchroniser. Its
+# recovery and removal checks are timed against that window.
+set_input_delay -clock clk -clock_fall -max [expr {$period / 2.0 - 50.0}] [get_ports rst_n]
 set_input_delay -clock clk -clock_fall -min 0.0  [get_ports rst_n]
 
 # The DAC needs 300 ns to settle ahead of the strobe at the falling

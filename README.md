@@ -68,8 +68,8 @@ the project's own.
 | Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
 | Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
 | Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
-| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.14 ns | | | met (no corner) |
-| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.235 ns | | | met (no corner) |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.09 ns | | | met (no corner) |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.233 ns | | | met (no corner) |
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -150,8 +150,8 @@ CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
-`make flow` took 85 s of wall time and 110 s of CPU on two cores on
-2026-12-25, both corners' timing included. The controller bench and the
+`make flow` took 85 to 115 s of wall time and 110 to 160 s of CPU on two
+cores in three runs on 2026-12-25, both corners' timing included. The controller bench and the
 reset test take under a second each. CI runs the flow once, in its build
 step, and the flow bench only reads its reports.
 
