@@ -9,10 +9,11 @@ from converter_stage import measure, run_stage
 
 STARTUP = 5
 
-# Supplies ramp from 0 V between 2 and 12 us with reset held until 25 us.
+# Supplies ramp from 0 V between 2 and 12 us with reset held until 25.5 us,
+# in the low half of the clock as the controller's release window asks.
 # The input sits at the code 983 or code 40 input from the start, where
 # neither the first nor the settled code can clip.
-RAMP = {"bench_mode": STARTUP, "supply_start": 0, "reference_start": 0, "ramp_from": "2u", "ramp_to": "12u", "release": "25u"}
+RAMP = {"bench_mode": STARTUP, "supply_start": 0, "reference_start": 0, "ramp_from": "2u", "ramp_to": "12u", "release": "25.5u"}
 
 
 def main():
