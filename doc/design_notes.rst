@@ -112,8 +112,9 @@ synchroniser, so its constraints require RST_N to be released while CLK is
 low, at least 50 ns ahead of the rising edge. A release near a rising edge
 can violate the recovery time of the flip-flops. The converter benches
 release it 214 ns after a falling edge (2 us), and the controller benches
-36 ns after one. The startup bench releases it at 25 us, which is a rising
-edge of the bench clock.
+36 ns after one. The startup bench released it at 25 us, which is a
+rising edge of the bench clock, and now releases it at 25.5 us, 143 ns
+after a falling edge.
 
 2. Comparator
 =============
