@@ -225,3 +225,58 @@ def test_noise_is_seeded_and_costs_its_share(tmp_path):
     second = parameter_file(other, comparator_noise=sigma, noise_seed=12)
     assert run_icarus(build_icarus(other, second), other / "c.txt").returncode == 0
     assert codes_of(other / "c.txt") != records[0]
+
+
+# ----------------------------------------------------------------------
+# Tester trim search on the model
+# ----------------------------------------------------------------------
+
+TESTER_SOURCES = [ROOT / "rtl/brasa_sar.sv", ROOT / "model/brasa_model.sv", ROOT / "benches/logic/brasa_tester.sv",
+                  ROOT / "tests/logic/model_tester_tb.sv"]
+
+
+def procedure_trim_code(place, parameters):
+    """Trim code that the transistor benches' tester procedure finds."""
+    simulation = place / "tester.vvp"
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(simulation), f'-DBRASA_PARAMETERS="{parameters}"',
+                           *map(str, TESTER_SOURCES)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=place)
+    assert done.returncode == 0, done.stdout + done.stderr
+    codes = [line.split("=")[1] for line in (place / "conversions.log").read_text().splitlines()
+             if line.startswith("trim_code=")]
+    assert len(codes) == 1
+    return int(codes[0])
+
+
+def task_trim_code(place, parameters):
+    """Trim code that the model's own search task finds."""
+    simulation = build_icarus(place, parameters)
+    done = run_icarus(simulation, place / "codes.txt", "+search", "+bin=0", "+points=1")
+    assert done.returncode == 0, done.stdout + done.stderr
+    codes = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("trim_code =")]
+    assert len(codes) == 1
+    return int(codes[0])
+
+
+@pytest.mark.parametrize("offset_mv, raise_mv, lower_mv, sign", [
+    (10.1, 1.71, 1.65, 0),
+    (-7.3, 1.71, 1.65, 1),
+    (0.5, 1.71, 1.65, 0),
+    (-0.5, 1.71, 1.65, 1),
+    (-40.0, 1.71, 1.65, 1),
+    (3.9, 0.9, 2.6, 0),
+])
+def test_trim_task_agrees_with_the_tester(tmp_path, offset_mv, raise_mv, lower_mv, sign):
+    path = parameter_file(tmp_path, comparator_offset=offset_mv * 1e-3, trim_step_raise=raise_mv * 1e-3,
+                          trim_step_lower=lower_mv * 1e-3)
+    tester = tmp_path / "tester"
+    tester.mkdir()
+    found = task_trim_code(tmp_path, path)
+    assert found == procedure_trim_code(tester, path)
+    assert found >> 4 == sign
+
+    # what is left is within one step of zero, or the span is used up
+    step = raise_mv if sign else lower_mv
+    shift = (1 if sign else -1) * (found & 15) * step
+    assert abs(offset_mv + shift) <= step or found & 15 == 15

@@ -13,6 +13,7 @@
 //   +level_db=L       sine level against full scale
 //   +dc_lsb=X         differential DC input in LSB
 //   +trim=T           trim code
+//   +search           tester trim search at zero input before the record
 module brasa_system_tb;
 
   // The half period is a whole number of picoseconds, so the sine below
@@ -24,6 +25,7 @@ module brasa_system_tb;
   localparam real COMMON_MODE   = 0.6;
   localparam real LSB           = 2.0 * VREF / 1024.0;
   localparam real PI            = 3.141592653589793;
+  localparam int  MIDSCALE      = 512;
 
 `ifndef BRASA_PARAMETERS
 `define BRASA_PARAMETERS ""
@@ -49,6 +51,7 @@ module brasa_system_tb;
   real   level_db;
   real   dc_lsb;
   int    trim_code;
+  bit    searching;
   real   amplitude;
   real   frequency_per_ns;
 
@@ -91,16 +94,52 @@ module brasa_system_tb;
     real now;
     real difference;
     now = $realtime;
-    if (bin > 0)
+    if (bin > 0 && !searching)
       difference = amplitude * $sin(2.0 * PI * frequency_per_ns * now);
-    else
+    else if (!searching)
       difference = dc_lsb * LSB;
+    else
+      difference = 0.0;
     vinp = COMMON_MODE + difference / 2.0;
     vinn = COMMON_MODE - difference / 2.0;
   endtask
 
   always @(clk)
     set_input();
+
+  // ----------------------------------------------------------------------
+  // Tester trim search
+  // ----------------------------------------------------------------------
+
+  // The trim is set just after DONE, so the next track phase converts
+  // with it, and DOUT is read half a cycle after DONE.
+  task automatic convert_zero(output int code);
+    @(posedge done);
+    @(negedge clk);
+    code = int'(dout);
+  endtask
+
+  // Zero input, one conversion a step: the sign first, then each magnitude
+  // bit from the largest. TRIM[4] = 1 raises the 511 to 512 transition.
+  task automatic search_trim();
+    int   code;
+    logic sign;
+    searching = 1;
+    set_input();
+    trim = 5'd0;
+    convert_zero(code);
+    sign = code >= MIDSCALE;
+    trim = {sign, 4'd0};
+    for (int position = 3; position >= 0; position--) begin
+      trim[position] = 1'b1;
+      convert_zero(code);
+      if ((code >= MIDSCALE) != sign)
+        trim[position] = 1'b0;
+    end
+    searching = 0;
+    set_input();
+    $display("trim_code = %0d", trim);
+  endtask
 
   // ----------------------------------------------------------------------
   // Record
@@ -125,6 +164,8 @@ module brasa_system_tb;
 
     #(5 * HALF_PERIOD) rst_n = 1'b1;
     repeat (DISCARDED) @(posedge done);
+    if ($test$plusargs("search"))
+      search_trim();
     for (int index = 0; index < points; index++) begin
       @(posedge done);
       @(negedge clk);
