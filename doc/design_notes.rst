@@ -736,3 +736,71 @@ as at the signed-off corners (notes 4.11 and 4.12), and stands on the
 pending list. The trim step is outside its 27 C window at three crossings,
 where the row is not held.
 
+
+5. Model
+========
+
+5.1 String parameter refused by Icarus
+--------------------------------------
+
+The first system testbench passed its own string parameter on to the
+model's ``PARAMETERS``, and Icarus 13 stopped with "Unable to bind
+variable". A small test showed that Icarus binds a string-typed parameter
+only to a literal. The model keeps ``parameter string PARAMETERS``, and the
+testbenches pass the file name as a literal from the macro
+``BRASA_PARAMETERS`` (``-DBRASA_PARAMETERS="..."``).
+
+5.2 Icarus and Verilator disagreed on 26 codes
+----------------------------------------------
+
+The ideal 4096-point record differed between the two simulators in 26
+codes, each by one. Verilator 5.046 rounds ``$realtime`` to the time unit
+when it stands inside a real expression (``0.5 * $realtime`` at 357.143 ns
+gave 178.5), so its sine and its track time were read at whole
+nanoseconds. The testbench and the model now copy ``$realtime`` into a
+variable first, and both simulators give the same codes.
+
+5.3 Comparator noise read 5.4 mV
+--------------------------------
+
+The first run of the noise deck at tt gave 5354 uV rms. The input-referred
+density rose from 17 nV per root hertz at 1 MHz to 2.2 uV at 10 GHz,
+because the noise was referred to the source behind 5 kOhm and the 4.1 pF
+load, whose pole at 8 MHz rolls the gain off. In the converter the top
+plates float while the comparator decides, so the noise is now referred to
+the comparator's own inputs: with the holds on, the source resistors drop
+to 1 mOhm and carry no noise. The same run then gave 191 uV rms.
+
+The first version also set the clock's DC value high for .noise. ngspice
+uses a source's DC value for the transient's operating point too, so the
+transient started in evaluation and found no window. The clock's level
+now follows the hold parameter, which is 0 in the transient.
+
+5.4 Planted array fault refused by the generators
+-------------------------------------------------
+
+The first planted circuit fault put the centre dummy's bottom plate on B0
+in both the schematic writer of ``scripts/make_cdac_array.py`` and the
+layout script. The layout script stopped with "VSS reaches no unit",
+because the dummy is the one active unit on VSS. A slip in the unit
+assignment is caught by the generator's own count of units a net, so no
+single slip in the array's generators changes a weight and still builds.
+The planted fault is a slip one level up instead, B2A and B1A swapped on
+the array instance in ``spice/brasa_cdac.spice``. The system bench on a
+patched copy read 49.6, 49.1 and 49.8 dB at tt, ss_cold and ff_hot
+(``signoff sim signoff/brasa.toml system`` at each corner on 2026-12-25,
+model with parameters from the extracted array and the schematic blocks).
+
+5.5 Gain error of the model (open)
+----------------------------------
+
+At tt the system bench reads 4.209 pF on each top plate from the MSB move
+of the core (``benches/top_plate.sp``, extracted array, schematic blocks),
+against 3.996 pF of switched capacitance from the dac circuit. The model's
+gain error is therefore 5.32 %, of which 4.50 % is the array's own top-plate
+capacitance to VSS and its dummy (4.176 pF from TOP against the switched
+3.996 pF) and 0.82 % the comparator, the front end and the wiring estimate.
+The telemetry bench read 2.12 % on the earlier array, before the shields
+of note 3.6 added about 0.07 pF on TOP. No telemetry run on the present
+array has been compared with the model yet, which the agreement bench will
+do.
