@@ -204,52 +204,60 @@ def run_model(place, parameters, *plusargs):
     return record, int(codes[0])
 
 
-def main():
-    try:
-        place = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"Error: {missing} is not set")
-        return 1
+BLOCKS = ["comparator", "sampling", "dac", "top_plate", "comparator_noise"]
 
-    try:
-        # two ngspice runs at a time, each on one thread
-        blocks = ["comparator", "sampling", "dac", "top_plate", "comparator_noise"]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(run_block, name, place, header, netlist) for name in blocks}
-            printed = {name: run.result() for name, run in runs.items()}
 
-        capacitance = array_capacitances(printed["dac"])
-        total, sides = total_capacitance(printed["top_plate"], capacitance)
-        track_tau = track_time_constant(printed["sampling"])
-        trip = comparator_trip(printed["comparator"])
-        noise = comparator_noise(printed["comparator_noise"])
-        parameters = place / "model.parameters"
-        parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise))
+def model_parameters(place, header, netlist, workers=2):
+    """Run every block circuit, write the model's parameter file in place
+    and return its path and the figures that it was made from."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(run_block, name, place, header, netlist) for name in BLOCKS}
+        printed = {name: run.result() for name, run in runs.items()}
 
-        record, trim_code = run_model(place, parameters, f"+points={POINTS}", f"+bin={BIN}", f"+level_db={LEVEL_DB}")
-        figures = sndr.sndr_figures(sndr.read_codes(record, POINTS), BIN)
-    except (BenchError, sndr.RecordError) as error:
-        print(f"Error: {error}")
-        return 1
+    capacitance = array_capacitances(printed["dac"])
+    total, sides = total_capacitance(printed["top_plate"], capacitance)
+    track_tau = track_time_constant(printed["sampling"])
+    trip = comparator_trip(printed["comparator"])
+    noise = comparator_noise(printed["comparator_noise"])
+    parameters = place / "model.parameters"
+    parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise))
 
     switched = sum(capacitance.values())
     unit = switched / 511
     weights = [capacitance[net] / unit - 2 ** (int(net[1]) - 1) for net in NETS] + [capacitance["b0"] / unit - 1]
-    print(f"total_top_pf = {total * 1e12:.6g}")
-    print(f"total_top_p_pf = {sides[0] * 1e12:.6g}")
-    print(f"total_top_n_pf = {sides[1] * 1e12:.6g}")
-    print(f"gain_error_pct = {(total / switched - 1) * 100:.6g}")
-    print(f"weight_error_lsb = {max(abs(error) for error in weights):.6g}")
-    print(f"track_tau_ns = {track_tau * 1e9:.6g}")
-    print(f"offset_mv = {trip[0] * 1e3:.6g}")
-    print(f"trim_raise_mv = {trip[1] * 1e3:.6g}")
-    print(f"trim_lower_mv = {trip[2] * 1e3:.6g}")
-    print(f"noise_uv = {noise * 1e6:.6g}")
-    print(f"trim_code = {trim_code}")
-    print(f"enob = {figures['enob']:.6g}")
-    print(f"signal_dbfs = {figures['signal_dbfs']:.6g}")
-    print(f"sndr_db = {figures['sndr_db']:.6g}")
+    figures = {
+        "total_top_pf": total * 1e12,
+        "total_top_p_pf": sides[0] * 1e12,
+        "total_top_n_pf": sides[1] * 1e12,
+        "gain_error_pct": (total / switched - 1) * 100,
+        "weight_error_lsb": max(abs(error) for error in weights),
+        "track_tau_ns": track_tau * 1e9,
+        "offset_mv": trip[0] * 1e3,
+        "trim_raise_mv": trip[1] * 1e3,
+        "trim_lower_mv": trip[2] * 1e3,
+        "noise_uv": noise * 1e6,
+    }
+    return parameters, figures
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+
+
+def main():
+    try:
+        place, header, netlist = environment()
+        parameters, figures = model_parameters(place, header, netlist)
+        record, trim_code = run_model(place, parameters, f"+points={POINTS}", f"+bin={BIN}", f"+level_db={LEVEL_DB}")
+        figures |= {"trim_code": trim_code} | sndr.sndr_figures(sndr.read_codes(record, POINTS), BIN)
+    except (BenchError, sndr.RecordError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

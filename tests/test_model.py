@@ -232,7 +232,7 @@ def test_noise_is_seeded_and_costs_its_share(tmp_path):
 # ----------------------------------------------------------------------
 
 TESTER_SOURCES = [ROOT / "rtl/brasa_sar.sv", ROOT / "model/brasa_model.sv", ROOT / "benches/logic/brasa_tester.sv",
-                  ROOT / "tests/logic/model_tester_tb.sv"]
+                  ROOT / "benches/logic/brasa_model_tester_tb.sv"]
 
 
 def procedure_trim_code(place, parameters):

@@ -14,6 +14,8 @@
 //   +dc_lsb=X         differential DC input in LSB
 //   +trim=T           trim code
 //   +search           tester trim search at zero input before the record
+//   +inputs=FILE      DC inputs in LSB, one a line, each converted once
+//                     in place of the record
 module brasa_system_tb;
 
   // The half period is a whole number of picoseconds, so the sine below
@@ -52,6 +54,7 @@ module brasa_system_tb;
   real   dc_lsb;
   int    trim_code;
   bit    searching;
+  string inputs_name;
   real   amplitude;
   real   frequency_per_ns;
 
@@ -166,6 +169,19 @@ module brasa_system_tb;
     repeat (DISCARDED) @(posedge done);
     if ($test$plusargs("search"))
       search_trim();
+    if ($value$plusargs("inputs=%s", inputs_name))
+      convert_list(file);
+    else
+      record_points(file);
+    $fclose(file);
+    $finish;
+  end
+
+  // ----------------------------------------------------------------------
+  // Conversions
+  // ----------------------------------------------------------------------
+
+  task automatic record_points(input int file);
     for (int index = 0; index < points; index++) begin
       @(posedge done);
       @(negedge clk);
@@ -173,9 +189,34 @@ module brasa_system_tb;
         $fatal(1, "brasa_system_tb: unknown code at conversion %0d", index);
       $fdisplay(file, "%0d", dout);
     end
-    $fclose(file);
     $display("conversions = %0d", points);
-    $finish;
-  end
+  endtask
+
+  // Each input is set just after DONE, so the next conversion tracks it.
+  task automatic convert_list(input int file);
+    int    list;
+    int    count;
+    string line;
+    real   value;
+    list = $fopen(inputs_name, "r");
+    if (list == 0)
+      $fatal(1, "brasa_system_tb: cannot open %s", inputs_name);
+    bin   = 0;
+    count = 0;
+    while ($fgets(line, list) > 0) begin
+      if ($sscanf(line, "%f", value) != 1)
+        $fatal(1, "brasa_system_tb: %s line %0d unreadable: %s", inputs_name, count + 1, line);
+      dc_lsb = value;
+      set_input();
+      @(posedge done);
+      @(negedge clk);
+      if ($isunknown(dout))
+        $fatal(1, "brasa_system_tb: unknown code at input %0d", count);
+      $fdisplay(file, "%0d", dout);
+      count++;
+    end
+    $fclose(list);
+    $display("conversions = %0d", count);
+  endtask
 
 endmodule

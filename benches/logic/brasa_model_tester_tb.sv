@@ -1,14 +1,15 @@
 // ----------------------------------------------------------------------
-// model_tester_tb.sv    Transistor benches' tester procedures on the model
+// brasa_model_tester_tb.sv    Transistor benches' tester procedures on the model
 // ----------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 // The tester's input word is 1/64 LSB a count about 65536, as the
 // converter benches' input source reads it.
-module model_tester_tb;
+module brasa_model_tester_tb;
 
-  parameter int MODE = 2;
+  parameter int MODE     = 2;
+  parameter int ARGUMENT = 0;
 
   localparam real HALF_PERIOD = 357.143;
   localparam real LSB         = 2.4 / 1024.0;
@@ -46,7 +47,7 @@ module model_tester_tb;
       .done      (done),
       .dout      (dout),
       .mode      (3'(MODE)),
-      .argument  (5'd0),
+      .argument  (5'(ARGUMENT)),
       .trim      (trim),
       .input_word(input_word),
       .finished  (finished)
