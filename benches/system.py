@@ -113,16 +113,24 @@ def array_capacitances(text):
     return capacitance
 
 
+MOVES = {"p": ["b8a", "b7a", "b6a"], "n": ["b8b", "b7b", "b6b"]}
+
+
 def total_capacitance(text, capacitance):
-    """Each side's whole top-plate capacitance, from the share of it that
-    the moving MSB half holds, and the mean of the two sides."""
-    value = figures_of(text, ["share_p", "share_n"], "top_plate")
+    """Each side's whole top-plate capacitance, from the charge that the
+    moving halves put on it over its step, and the mean of the two sides."""
+    names = ["step_p", "step_n"] + [f"swing_{net}" for nets in MOVES.values() for net in nets]
+    value = figures_of(text, names, "top_plate")
     totals = []
-    for side, net in (("p", "b8a"), ("n", "b8b")):
-        share = value[f"share_{side}"]
-        if not 0.2 < share < 0.3:
-            raise BenchError(f"the MSB half holds {share:g} of top plate {side}, far from 0.25")
-        totals.append(capacitance[net] / share)
+    for side, nets in MOVES.items():
+        swings = [value[f"swing_{net}"] for net in nets]
+        if any(abs(swing) < VREF / 2 for swing in swings):
+            raise BenchError(f"a moving half of side {side} swung by less than {VREF / 2:g} V in the top_plate circuit")
+        charge = sum(capacitance[net] * swing for net, swing in zip(nets, swings))
+        step = value[f"step_{side}"]
+        if step == 0 or charge / step <= 0:
+            raise BenchError(f"top plate {side} stepped by {step:g} V against {charge:g} C from its moves")
+        totals.append(charge / step)
     return sum(totals) / 2, totals
 
 

@@ -1,13 +1,15 @@
 BRASA converter core, top-plate capacitance in the compare phase
 * ----------------------------------------------------------------------
-* top_plate.sp    Core top-plate capacitance seen by the MSB move
+* top_plate.sp    Core top-plate capacitance over a full-scale return
 * ----------------------------------------------------------------------
 
-* The core samples zero differential input at 0.6 V, holds, and makes
-* the MSB move (DN8) with the comparator in reset, as after a high first
-* decision. Each top plate's step against the step of the bottom plate
-* that moved gives the share of its total capacitance that the moving
-* capacitor holds, and so the gain that the top-plate load costs.
+* The core samples +450 LSB, the outermost telemetry input, and makes the
+* three moves that a high MSB and the next two high decisions make (DN8,
+* DN7, DN6), with the comparator in reset as between decisions. They
+* bring both top plates back to about the 0.6 V common mode, so each side
+* sweeps the range that a full-scale input sweeps. The charge that the
+* moving halves put on each top plate over its step gives that side's
+* whole top-plate capacitance, averaged over the range, load included.
 
 .include ../spice/brasa_core.spice
 
@@ -16,6 +18,7 @@ BRASA converter core, top-plate capacitance in the compare phase
 .param track_from = 500n
 .param track_to   = {track_from + 2 * period}
 .param move_at    = {track_to + 300n}
+.param input_half = {450 * 2.4 / 1024 / 2}
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -34,17 +37,22 @@ vequalize   equalize_source 0 pwl(0 0 100n 0 {100n + edge} {vdd} 450n {vdd} {450
 requalize   equalize_source equalize 1k
 vtrack      track_source    0 pwl(0 0 {track_from} 0 {track_from + edge} {vdd} {track_to} {vdd} {track_to + edge} 0)
 rtrack      track_source    track    1k
-vmove       move_source     0 pwl(0 0 {move_at} 0 {move_at + edge} {vdd})
-rmove       move_source     move     1k
+vmove8      move8_source    0 pwl(0 0 {move_at} 0 {move_at + edge} {vdd})
+rmove8      move8_source    move8    1k
+vmove7      move7_source    0 pwl(0 0 {move_at + 300n} 0 {move_at + 300n + edge} {vdd})
+rmove7      move7_source    move7    1k
+vmove6      move6_source    0 pwl(0 0 {move_at + 600n} 0 {move_at + 600n + edge} {vdd})
+rmove6      move6_source    move6    1k
 vlow        low             0 0
 
 * ----------------------------------------------------------------------
 * Inputs, behind 5 kOhm
 * ----------------------------------------------------------------------
 
-vinput      input_source    0 0.6
-rinput_p    input_source    vinp     5k
-rinput_n    input_source    vinn     5k
+vinput_p    input_p_source  0 {0.6 + input_half}
+vinput_n    input_n_source  0 {0.6 - input_half}
+rinput_p    input_p_source  vinp     5k
+rinput_n    input_n_source  vinn     5k
 
 * ----------------------------------------------------------------------
 * Core
@@ -52,7 +60,7 @@ rinput_n    input_source    vinn     5k
 
 xcore vdd 0 vref vinp vinn track equalize low
 + low low low low low low low low low
-+ move low low low low low low low low
++ move8 move7 move6 low low low low low low
 + low low low low low cmp brasa_core
 
 * ----------------------------------------------------------------------
@@ -60,26 +68,36 @@ xcore vdd 0 vref vinp vinn track equalize low
 * ----------------------------------------------------------------------
 
 .csparam before_move = {move_at - 20n}
-.csparam after_move  = {move_at + 280n}
+.csparam after_move  = {move_at + 880n}
 
 .control
 set num_threads=1
-save v(xcore.topp) v(xcore.topn) v(xcore.xdac_p.b8a) v(xcore.xdac_n.b8b)
-tran 1n 3.2u 0 5n
+save v(xcore.topp) v(xcore.topn)
+save v(xcore.xdac_p.b8a) v(xcore.xdac_p.b7a) v(xcore.xdac_p.b6a)
+save v(xcore.xdac_n.b8b) v(xcore.xdac_n.b7b) v(xcore.xdac_n.b6b)
+tran 1n 4u 0 5n
 
-meas tran topp_before find v(xcore.topp)        at=$&before_move
-meas tran topp_after  find v(xcore.topp)        at=$&after_move
-meas tran topn_before find v(xcore.topn)        at=$&before_move
-meas tran topn_after  find v(xcore.topn)        at=$&after_move
-meas tran b8a_before  find v(xcore.xdac_p.b8a)  at=$&before_move
-meas tran b8a_after   find v(xcore.xdac_p.b8a)  at=$&after_move
-meas tran b8b_before  find v(xcore.xdac_n.b8b)  at=$&before_move
-meas tran b8b_after   find v(xcore.xdac_n.b8b)  at=$&after_move
+meas tran topp_before find v(xcore.topp) at=$&before_move
+meas tran topp_after  find v(xcore.topp) at=$&after_move
+meas tran topn_before find v(xcore.topn) at=$&before_move
+meas tran topn_after  find v(xcore.topn) at=$&after_move
+let step_p = topp_after - topp_before
+let step_n = topn_after - topn_before
+print step_p step_n
 
-* share of each side's total capacitance held by the moving half
-let share_p = (topp_after - topp_before) / (b8a_after - b8a_before)
-let share_n = (topn_after - topn_before) / (b8b_after - b8b_before)
-print share_p share_n
+* bottom-plate swing of each moving half
+foreach net b8a b7a b6a
+  meas tran before find v(xcore.xdac_p.$net) at=$&before_move
+  meas tran after  find v(xcore.xdac_p.$net) at=$&after_move
+  let swing = after - before
+  echo "swing_$net = $&swing"
+end
+foreach net b8b b7b b6b
+  meas tran before find v(xcore.xdac_n.$net) at=$&before_move
+  meas tran after  find v(xcore.xdac_n.$net) at=$&after_move
+  let swing = after - before
+  echo "swing_$net = $&swing"
+end
 .endc
 
 .end

@@ -791,16 +791,66 @@ patched copy read 49.6, 49.1 and 49.8 dB at tt, ss_cold and ff_hot
 (``signoff sim signoff/brasa.toml system`` at each corner on 2026-12-25,
 model with parameters from the extracted array and the schematic blocks).
 
-5.5 Gain error of the model (open)
-----------------------------------
+5.5 Model two codes off at the outermost telemetry inputs (open)
+----------------------------------------------------------------
 
-At tt the system bench reads 4.209 pF on each top plate from the MSB move
-of the core (``benches/top_plate.sp``, extracted array, schematic blocks),
-against 3.996 pF of switched capacitance from the dac circuit. The model's
-gain error is therefore 5.32 %, of which 4.50 % is the array's own top-plate
-capacitance to VSS and its dummy (4.176 pF from TOP against the switched
-3.996 pF) and 0.82 % the comparator, the front end and the wiring estimate.
-The telemetry bench read 2.12 % on the earlier array, before the shields
-of note 3.6 added about 0.07 pF on TOP. No telemetry run on the present
-array has been compared with the model yet, which the agreement bench will
-do.
+The agreement bench (``signoff sim signoff/brasa.toml agreement --corner
+tt`` on 2026-12-25, extracted array, schematic blocks) converted the eight
+telemetry inputs on transistors and on the model. The codes are shown in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Input (LSB)
+     - -450
+     - -321.2
+     - -193.3
+     - -64.4
+     - 64.4
+     - 193.2
+     - 321.1
+     - 450.0
+   * - Transistors
+     - 40
+     - 175
+     - 309
+     - 444
+     - 579
+     - 714
+     - 848
+     - 983
+   * - Model
+     - 39
+     - 174
+     - 308
+     - 444
+     - 579
+     - 715
+     - 849
+     - 985
+
+The largest difference is 2 LSB, against the row's 1 LSB. The codes part
+in proportion to the input, so the gains differ: the model's gain error
+is 5.32 % and the transistors' 4.78 % in the same run (the telemetry bench
+read 2.12 % on the earlier array, before the shields of note 3.6 added
+about 0.07 pF on TOP). The model takes its gain from the core's top-plate
+capacitance, 4.209 pF a side from ``benches/top_plate.sp`` against
+3.996 pF of switched capacitance from the dac circuit. Of the 5.32 %,
+4.50 % is the array's own load on TOP (array_pf 4.176 pF in the dac
+circuit) and 0.82 % the comparator, the front end and the wiring estimate.
+The transistors behave as if the top plates carried about 22 fF less, or
+the DAC steps were 0.5 % larger.
+
+Three causes were ruled out with copies of the top-plate deck at tt. A
+move from the common mode (MSB alone) and the three moves that return a
++450 LSB sample to it gave the same 4.209 pF, so the load is linear over
+the range. Pulsing CMPCLK as the controller does left the top plates after
+the moves within 0.1 mV of the run without it. The held difference after
+track was 0.06 mV from the source's, so the sampling loses no gain. The
+cause is not found yet, and the row stays on the pending list.
+
+The trim shifts agree: code 11111 raises the 511 to 512 transition by
+10.93 LSB on transistors and 10.98 LSB on the model, and code 01111 lowers
+it by 10.95 and 10.90 LSB.

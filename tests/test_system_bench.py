@@ -92,18 +92,28 @@ def test_array_without_swing_fails():
         system.array_capacitances(dac_text(swing=0.1))
 
 
-def test_total_capacitance_from_the_msb_share():
+def top_plate_text(step_p=-0.5, step_n=0.5, swing=1.2):
+    lines = [f"step_p = {step_p}", f"step_n = {step_n}"]
+    lines += [f"swing_{net} = {-swing}" for net in ("b8a", "b7a", "b6a")]
+    lines += [f"swing_{net} = {swing}" for net in ("b8b", "b7b", "b6b")]
+    return "\n".join(lines) + "\n"
+
+
+def test_total_capacitance_from_the_moves():
     capacitance = system.array_capacitances(dac_text())
-    total, sides = system.total_capacitance("share_p = 0.245\nshare_n = 0.24\n", capacitance)
-    assert sides[0] == pytest.approx(128 * UNIT / 0.245)
-    assert sides[1] == pytest.approx(128 * UNIT / 0.24)
+    total, sides = system.total_capacitance(top_plate_text(step_p=-0.49, step_n=0.5), capacitance)
+    moved = 224 * UNIT * 1.2
+    assert sides[0] == pytest.approx(moved / 0.49)
+    assert sides[1] == pytest.approx(moved / 0.5)
     assert total == pytest.approx((sides[0] + sides[1]) / 2)
 
 
-def test_share_far_from_a_quarter_fails():
+def test_step_against_its_moves_fails():
     capacitance = system.array_capacitances(dac_text())
-    with pytest.raises(system.BenchError, match="far from"):
-        system.total_capacitance("share_p = 0.49\nshare_n = 0.245\n", capacitance)
+    with pytest.raises(system.BenchError, match="stepped"):
+        system.total_capacitance(top_plate_text(step_p=0.5), capacitance)
+    with pytest.raises(system.BenchError, match="swung"):
+        system.total_capacitance(top_plate_text(swing=0.2), capacitance)
 
 
 def test_comparator_trip_known_answer():

@@ -1,0 +1,203 @@
+==============================
+BRASA converter model
+==============================
+
+1. Design
+=========
+
+``model/brasa_model.sv`` is a real-number SystemVerilog model of the
+converter's analog core, the front end, both DAC sides and the comparator
+with its trim bank. It has the logic ports and timing that the controller
+``rtl/brasa_sar.sv`` sees, so the controller closes the loop around it in
+Icarus and in Verilator. It is not for synthesis.
+
+Each top plate holds the voltage that it sampled plus the charge that the
+bottom-plate moves have put on it since, over the side's whole top-plate
+capacitance:
+
+.. code-block:: text
+
+   top_p = sampled_p + vref * (sum of C_B over UP - sum of C_A over DN + C_B0 * UP[0]) / C_total
+   top_n = sampled_n + vref * (sum of C_B over DN - sum of C_A over UP + C_B0 * DN[0]) / C_total
+   C_total = sum of the 17 switched capacitors + C_dummy + C_parasitic
+
+The A half of each capacitor starts at VREF and the B half at VSS, as in
+``spice/brasa_core.spice``. The parasitic is the top-plate load that no
+move drives, so it sets the gain error. At the end of track each top plate
+holds the input less the step from its equalised start, decayed over the
+track time by a first-order time constant:
+
+.. code-block:: text
+
+   sampled = vin(end) + (start - vin(begin)) * exp(-T_track / tau)
+
+EQ shares the charge of the two top plates equally. At each rising CMPCLK
+the comparator decides
+
+.. code-block:: text
+
+   CMP = (top_p - top_n) + sigma * n > offset + trim shift
+
+where n is a draw of ``$dist_normal`` from the seed in the parameter file
+and the trim shift is the magnitude TRIM[3:0] times the raising step when
+TRIM[4] = 1, and minus the magnitude times the lowering step when
+TRIM[4] = 0. CMP holds until the next CMPCLK.
+
+2. Ports
+========
+
+The ports are listed in the following table. The logic ports are those of
+``brasa_core`` without the supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - real in
+     - input voltages, V
+   * - track
+     - in
+     - high while the top plates track the inputs
+   * - eq
+     - in
+     - rising edge shares the top plates' charge
+   * - cmpclk
+     - in
+     - rising edge makes a decision
+   * - up[8:0], dn[8:0]
+     - in
+     - DAC moves
+   * - trim[4:0]
+     - in
+     - TRIM[4] is the sign, TRIM[3:0] the magnitude
+   * - cmp
+     - out
+     - decision, high when TOPP is above TOPN
+
+The parameter ``PARAMETERS`` names the parameter file. An empty name gives
+the ideal converter: binary weights of 8 fF units, no parasitic, no track
+error, offset, trim step or noise, and VREF at 1.2 V. Icarus binds a string
+parameter only to a literal, so the testbenches pass the name from the
+macro ``BRASA_PARAMETERS``.
+
+3. Parameter file
+=================
+
+The file holds one ``name = value`` line for each parameter, in SI units,
+with ``#`` comments. A named file must give every parameter exactly once,
+and a missing, repeated, unknown or unreadable line stops the run. The
+system bench writes the file from its own runs of the block circuits at
+its corner, as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Circuit
+     - Taken as
+   * - capacitance_b8a to capacitance_b0
+     - ``benches/dac.sp``, extracted array
+     - each net's charge into the held top plate over its plate's swing
+   * - capacitance_dummy
+     - ``benches/dac.sp``
+     - the mean unit
+   * - capacitance_parasitic
+     - ``benches/top_plate.sp``, core
+     - the whole top-plate capacitance over the three moves that return a +450 LSB sample to the common mode, less the units
+   * - track_time_constant
+     - ``benches/sampling.sp``
+     - the time constant that leaves the full-scale step's error at the end of track
+   * - comparator_offset
+     - ``benches/comparator.sp``
+     - trip point at trim code 0
+   * - trim_step_raise, trim_step_lower
+     - ``benches/comparator.sp``
+     - trip shift at codes 11111 and 01111 over 15
+   * - comparator_noise
+     - ``benches/comparator_noise.sp``
+     - .noise estimate over the integration window
+   * - noise_seed
+     - fixed
+     - 1
+   * - vref
+     - fixed
+     - 1.2 V
+
+4. Results
+==========
+
+The system bench (``signoff sim signoff/brasa.toml system`` at each corner,
+2026-12-25) converts a 4096-point record of a -1 dBFS sine on bin 409 at
+100 kS/s (9.99 kHz) after the tester trim search. The figures in the
+following table come from the model, with parameters from the extracted
+array and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR (dB)
+     - 61.01
+     - 61.25
+     - 60.54
+   * - Signal (dBFS)
+     - -0.57
+     - -0.64
+     - -0.47
+   * - Gain error (%)
+     - 5.32
+     - 4.46
+     - 6.49
+   * - Worst weight error (LSB)
+     - 0.011
+     - 0.009
+     - 0.013
+   * - Track time constant (ns)
+     - 170
+     - 163
+     - 178
+   * - Offset (mV)
+     - 0.053
+     - -0.052
+     - -0.054
+   * - Trim step, raise and lower (mV)
+     - 1.70, 1.71
+     - 0.77, 0.76
+     - 2.68, 2.68
+   * - Comparator noise (uV rms)
+     - 191
+     - 117
+     - 313
+
+The signal reads above -1 dBFS by the gain error, because the codes span
+more than the input. The comparator noise is an estimate: ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+deck takes the input-referred density of .noise with the StrongARM held at
+its mid-window bias and averages it over the integration window (3.2 ns at
+tt, 11.7 ns at ss_cold, 1.5 ns at ff_hot). A run at reltol 1e-6 with a
+tenfold shorter step and ten times the frequency points gave 191.9 uV
+against 191.4 uV at tt. The latch's own noise while it regenerates is not
+counted.
+
+A 4096-point record takes about 2 s in Icarus and 0.04 s in Verilator
+once built, and both give the same codes (``tests/test_model.py``).
+
+5. Limits
+=========
+
+The model has linear capacitors, so it leaves out the voltage dependence
+of the comparator's input capacitance (design note 2.5). It has no DAC
+settling, kickback or reference droop, and one set of weights serves both
+sides, since the dac circuit measures one side. The track error has the
+sign of an unfinished settling, because the sampling circuit prints its
+size only. The model's gain error has not yet been checked against the
+transistors on the present array (design note 5.5).
