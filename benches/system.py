@@ -156,13 +156,33 @@ def track_time_constant(text):
 
 
 def comparator_noise(text):
-    value = figures_of(text, ["noise_uv"], "comparator_noise")["noise_uv"]
-    if value <= 0:
-        raise BenchError(f"the comparator noise reads {value:g} uV")
-    return value * 1e-6
+    """Input noise in volts rms and the integration window in seconds."""
+    value = figures_of(text, ["noise_uv", "window_ns"], "comparator_noise")
+    if value["noise_uv"] <= 0:
+        raise BenchError(f"the comparator noise reads {value['noise_uv']:g} uV")
+    if value["window_ns"] <= 0:
+        raise BenchError(f"the integration window reads {value['window_ns']:g} ns")
+    return value["noise_uv"] * 1e-6, value["window_ns"] * 1e-9
 
 
-def parameter_text(capacitance, total, track_tau, trip, noise):
+LIFT_WINDOWS_NS = [1, 2, 4, 8, 16]
+
+
+def reference_lift(text, window):
+    """VREF's mean lift over the comparator's integration window, between
+    the top_plate circuit's windows on a log scale of time."""
+    value = figures_of(text, [f"vref_lift_{ns}" for ns in LIFT_WINDOWS_NS], "top_plate")
+    window_ns = window * 1e9
+    if not LIFT_WINDOWS_NS[0] <= window_ns <= LIFT_WINDOWS_NS[-1]:
+        raise BenchError(f"the integration window of {window_ns:g} ns is outside the lift's 1 to 16 ns")
+    for shorter, longer in zip(LIFT_WINDOWS_NS, LIFT_WINDOWS_NS[1:]):
+        if window_ns <= longer:
+            share = math.log(window_ns / shorter) / math.log(longer / shorter)
+            return value[f"vref_lift_{shorter}"] + share * (value[f"vref_lift_{longer}"] - value[f"vref_lift_{shorter}"])
+    raise BenchError("no lift window")
+
+
+def parameter_text(capacitance, total, track_tau, trip, noise, lift):
     """The model's parameter file. The dummy takes the mean unit, since it
     is drawn as one, and the rest of the top-plate load is parasitic."""
     switched = sum(capacitance.values())
@@ -180,7 +200,9 @@ def parameter_text(capacitance, total, track_tau, trip, noise):
               f"track_time_constant = {track_tau:.6e}", "", "# comparator circuit, V",
               f"comparator_offset = {offset:.6e}", f"trim_step_raise = {raise_step:.6e}",
               f"trim_step_lower = {lower_step:.6e}", "", "# comparator_noise circuit, .noise estimate, V rms",
-              f"comparator_noise = {noise:.6e}", f"noise_seed = {NOISE_SEED}"]
+              f"comparator_noise = {noise:.6e}", f"noise_seed = {NOISE_SEED}", "",
+              "# top_plate circuit over the comparator_noise window, V",
+              f"reference_lift = {lift:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -226,9 +248,10 @@ def model_parameters(place, header, netlist, workers=2):
     total, sides = total_capacitance(printed["top_plate"], capacitance)
     track_tau = track_time_constant(printed["sampling"])
     trip = comparator_trip(printed["comparator"])
-    noise = comparator_noise(printed["comparator_noise"])
+    noise, window = comparator_noise(printed["comparator_noise"])
+    lift = reference_lift(printed["top_plate"], window)
     parameters = place / "model.parameters"
-    parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise))
+    parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise, lift))
 
     switched = sum(capacitance.values())
     unit = switched / 511
@@ -244,6 +267,8 @@ def model_parameters(place, header, netlist, workers=2):
         "trim_raise_mv": trip[1] * 1e3,
         "trim_lower_mv": trip[2] * 1e3,
         "noise_uv": noise * 1e6,
+        "window_ns": window * 1e9,
+        "reference_lift_mv": lift * 1e3,
     }
     return parameters, figures
 

@@ -10,6 +10,11 @@ BRASA converter core, top-plate capacitance in the compare phase
 * sweeps the range that a full-scale input sweeps. The charge that the
 * moving halves put on each top plate over its step gives that side's
 * whole top-plate capacitance, averaged over the range, load included.
+* CMPCLK evaluates in the second half of every cycle from the first
+* compare cycle, as the controller drives it. Each evaluation kicks both
+* top plates, and the kick's charge through the arrays lifts VREF behind
+* its 500 Ohm for some ns. The deck prints that lift, averaged from the
+* start of the evaluation after the last move over windows of 1 to 16 ns.
 
 .include ../spice/brasa_core.spice
 
@@ -17,7 +22,7 @@ BRASA converter core, top-plate capacitance in the compare phase
 .param edge   = 2n
 .param track_from = 500n
 .param track_to   = {track_from + 2 * period}
-.param move_at    = {track_to + 300n}
+.param move_at    = {track_to + period}
 .param input_half = {450 * 2.4 / 1024 / 2}
 
 * ----------------------------------------------------------------------
@@ -39,10 +44,12 @@ vtrack      track_source    0 pwl(0 0 {track_from} 0 {track_from + edge} {vdd} {
 rtrack      track_source    track    1k
 vmove8      move8_source    0 pwl(0 0 {move_at} 0 {move_at + edge} {vdd})
 rmove8      move8_source    move8    1k
-vmove7      move7_source    0 pwl(0 0 {move_at + 300n} 0 {move_at + 300n + edge} {vdd})
+vmove7      move7_source    0 pwl(0 0 {move_at + period} 0 {move_at + period + edge} {vdd})
 rmove7      move7_source    move7    1k
-vmove6      move6_source    0 pwl(0 0 {move_at + 600n} 0 {move_at + 600n + edge} {vdd})
+vmove6      move6_source    0 pwl(0 0 {move_at + 2 * period} 0 {move_at + 2 * period + edge} {vdd})
 rmove6      move6_source    move6    1k
+vcompare    compare_source  0 pulse(0 {vdd} {track_to + period / 2} {edge} {edge} {period / 2 - edge} {period})
+rcompare    compare_source  compare  1k
 vlow        low             0 0
 
 * ----------------------------------------------------------------------
@@ -58,7 +65,7 @@ rinput_n    input_n_source  vinn     5k
 * Core
 * ----------------------------------------------------------------------
 
-xcore vdd 0 vref vinp vinn track equalize low
+xcore vdd 0 vref vinp vinn track equalize compare
 + low low low low low low low low low
 + move8 move7 move6 low low low low low low
 + low low low low low cmp brasa_core
@@ -67,15 +74,16 @@ xcore vdd 0 vref vinp vinn track equalize low
 * Analysis
 * ----------------------------------------------------------------------
 
-.csparam before_move = {move_at - 20n}
-.csparam after_move  = {move_at + 880n}
+* before the first evaluation, and in the reset half after the last move
+.csparam before_move = {track_to + period / 2 - 20n}
+.csparam after_move  = {move_at + 2 * period + 300n}
 
 .control
 set num_threads=1
-save v(xcore.topp) v(xcore.topn)
+save v(xcore.topp) v(xcore.topn) v(vref) v(compare) v(vdd)
 save v(xcore.xdac_p.b8a) v(xcore.xdac_p.b7a) v(xcore.xdac_p.b6a)
 save v(xcore.xdac_n.b8b) v(xcore.xdac_n.b7b) v(xcore.xdac_n.b6b)
-tran 1n 4u 0 5n
+tran 0.5n 5.1u 0 2n
 
 meas tran topp_before find v(xcore.topp) at=$&before_move
 meas tran topp_after  find v(xcore.topp) at=$&after_move
@@ -84,6 +92,19 @@ meas tran topn_after  find v(xcore.topn) at=$&after_move
 let step_p = topp_after - topp_before
 let step_n = topn_after - topn_before
 print step_p step_n
+
+* reference lift in the evaluation after the last move
+meas tran supply     find v(vdd) at=100n
+let half_supply = supply / 2
+meas tran evaluation when v(compare) = $&half_supply rise=4
+let base_at = evaluation - 5n
+meas tran vref_base  find v(vref) at=$&base_at
+foreach window 1 2 4 8 16
+  let until = evaluation + $window * 1e-9
+  meas tran vref_mean avg v(vref) from=$&evaluation to=$&until
+  let lift = vref_mean - vref_base
+  echo "vref_lift_$window = $&lift"
+end
 
 * bottom-plate swing of each moving half
 foreach net b8a b7a b6a

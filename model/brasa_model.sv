@@ -35,6 +35,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
   real trim_step_raise;
   real trim_step_lower;
   real comparator_noise;
+  real reference_lift;
   int  noise_seed;
 
   // The ideal total stands until the parameters are read, so a move
@@ -56,6 +57,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
     trim_step_raise       = 0.0;
     trim_step_lower       = 0.0;
     comparator_noise      = 0.0;
+    reference_lift        = 0.0;
     noise_seed            = 1;
   endtask
 
@@ -66,7 +68,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
   // Lines are "name = value" with '#' comments. A file that is named must
   // give every parameter exactly once, so a short or garbled file stops
   // the run instead of leaving an ideal value in place.
-  localparam int PARAMETER_COUNT = 26;
+  localparam int PARAMETER_COUNT = 27;
 
   function automatic string parameter_name(int index);
     if (index < 8)  return $sformatf("capacitance_b%0da", 8 - index);
@@ -82,6 +84,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
       23: return "trim_step_lower";
       24: return "comparator_noise";
       25: return "noise_seed";
+      26: return "reference_lift";
       default: return "";
     endcase
   endfunction
@@ -149,6 +152,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
           23: trim_step_lower       = value;
           24: comparator_noise      = value;
           25: noise_seed            = $rtoi(value);
+          26: reference_lift        = value;
           default: ;
         endcase
     end
@@ -184,6 +188,25 @@ module brasa_model #(parameter string PARAMETERS = "") (
                       + capacitance_b[bit_position] * vref * dn_now[bit_position];
     charge = charge + capacitance_unit * vref * dn_now[0];
     return charge / capacitance_total;
+  endfunction
+
+  // Capacitance from each top plate to bottom plates held at VREF
+  function automatic real on_reference_p(logic [8:0] up_now, logic [8:0] dn_now);
+    real capacitance;
+    capacitance = capacitance_unit * up_now[0];
+    for (int bit_position = 1; bit_position <= 8; bit_position++)
+      capacitance = capacitance + capacitance_a[bit_position] * !dn_now[bit_position]
+                                + capacitance_b[bit_position] * up_now[bit_position];
+    return capacitance;
+  endfunction
+
+  function automatic real on_reference_n(logic [8:0] up_now, logic [8:0] dn_now);
+    real capacitance;
+    capacitance = capacitance_unit * dn_now[0];
+    for (int bit_position = 1; bit_position <= 8; bit_position++)
+      capacitance = capacitance + capacitance_a[bit_position] * !up_now[bit_position]
+                                + capacitance_b[bit_position] * dn_now[bit_position];
+    return capacitance;
   endfunction
 
   // ----------------------------------------------------------------------
@@ -260,6 +283,14 @@ module brasa_model #(parameter string PARAMETERS = "") (
       return comparator_offset - trim_step_lower * trim_code[3:0];
   endfunction
 
+  // Each evaluation kicks both top plates, and the kick's charge lifts
+  // VREF behind its source impedance while the comparator integrates. The
+  // lift reaches each top plate through its capacitance on VREF, so the
+  // two sides differ by the imbalance of the DAC's state.
+  function automatic real reference_kick(logic [8:0] up_now, logic [8:0] dn_now);
+    return reference_lift * (on_reference_p(up_now, dn_now) - on_reference_n(up_now, dn_now)) / capacitance_total;
+  endfunction
+
   // One draw a decision from the seeded normal sequence, in millionths
   // of a sigma.
   always @(posedge cmpclk) begin
@@ -268,7 +299,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
     real noise;
     draw       = $dist_normal(noise_seed, 0, 1000000);
     noise      = comparator_noise * draw * 1.0e-6;
-    difference = (sampled_p + move_p(up, dn)) - (sampled_n + move_n(up, dn));
+    difference = (sampled_p + move_p(up, dn)) - (sampled_n + move_n(up, dn)) + reference_kick(up, dn);
     cmp <= difference + noise > trip_point(trim);
   end
 

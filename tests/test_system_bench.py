@@ -135,19 +135,39 @@ def test_track_time_constant_known_answer():
 
 
 def test_comparator_noise_in_volts():
-    assert system.comparator_noise("noise_uv = 212.0\n") == pytest.approx(212e-6)
+    noise, window = system.comparator_noise("noise_uv = 212.0\nwindow_ns = 3.2\n")
+    assert noise == pytest.approx(212e-6) and window == pytest.approx(3.2e-9)
     with pytest.raises(system.BenchError):
-        system.comparator_noise("noise_uv = -3\n")
+        system.comparator_noise("noise_uv = -3\nwindow_ns = 3.2\n")
+    with pytest.raises(system.BenchError, match="window_ns"):
+        system.comparator_noise("noise_uv = 212.0\n")
+
+
+LIFTS = "vref_lift_1 = 0.0035\nvref_lift_2 = 0.0036\nvref_lift_4 = 0.0028\nvref_lift_8 = 0.0017\nvref_lift_16 = 0.0011\n"
+
+
+def test_reference_lift_between_windows():
+    assert system.reference_lift(LIFTS, 4e-9) == pytest.approx(0.0028)
+    # halfway between 4 and 8 ns on a log scale
+    assert system.reference_lift(LIFTS, 4 * 2 ** 0.5 * 1e-9) == pytest.approx((0.0028 + 0.0017) / 2)
+    assert system.reference_lift(LIFTS, 1e-9) == pytest.approx(0.0035)
+
+
+def test_reference_lift_outside_its_windows_fails():
+    with pytest.raises(system.BenchError, match="outside"):
+        system.reference_lift(LIFTS, 0.5e-9)
+    with pytest.raises(system.BenchError, match="outside"):
+        system.reference_lift(LIFTS, 20e-9)
 
 
 def test_parasitic_is_the_rest_of_the_top_plate():
     capacitance = system.array_capacitances(dac_text())
-    text = system.parameter_text(capacitance, 530 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4)
+    text = system.parameter_text(capacitance, 530 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, 0.0)
     values = dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("#"))
     assert float(values["capacitance_dummy"]) == pytest.approx(UNIT)
     assert float(values["capacitance_parasitic"]) == pytest.approx(18 * UNIT, rel=1e-5)
     with pytest.raises(system.BenchError, match="less than"):
-        system.parameter_text(capacitance, 500 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4)
+        system.parameter_text(capacitance, 500 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, 0.0)
 
 
 # ----------------------------------------------------------------------
@@ -160,7 +180,7 @@ def test_ideal_parameters_give_the_ideal_sndr(tmp_path):
             pytest.fail(f"{name} is not installed")
     capacitance = system.array_capacitances(dac_text())
     parameters = tmp_path / "model.parameters"
-    parameters.write_text(system.parameter_text(capacitance, 512 * UNIT, 0.0, (0.0, 0.7 * LSB, 0.7 * LSB), 0.0)
+    parameters.write_text(system.parameter_text(capacitance, 512 * UNIT, 0.0, (0.0, 0.7 * LSB, 0.7 * LSB), 0.0, 0.0)
                           .replace("comparator_noise = 0.000000e+00", "comparator_noise = 0.0"))
     record, trim_code = system.run_model(tmp_path, parameters, "+points=4096", "+bin=409")
     assert trim_code == 0

@@ -52,7 +52,9 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
 | Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
-| Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.3 dB | 60.5 dB | met |
+| Model against transistors, 8 telemetry inputs | at most 1 LSB | 2 LSB | | | missed |
+| Logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
@@ -65,6 +67,16 @@ the project's own.
 | Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.007 and 0.008 LSB | | | met |
 | Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.080 LSB | 0.063 LSB | 0.097 LSB | missed |
 | Start-up with the clock held until the supplies are up | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
+
+The two model rows come from `signoff sim signoff/brasa.toml system` at
+each corner and `signoff sim signoff/brasa.toml agreement --corner tt` on
+2026-12-25, outside the CI run. The model takes its parameters from the
+block circuits at the same corner, with the extracted array (see
+`doc/brasa_model.rst`). The comparator noise in them is an estimate from
+.noise, because ngspice has no periodic noise analysis. On transistors the
+converter reads two codes below the model at the outermost telemetry
+input, because of a wrong decision at a residual of 1.2 LSB (design note
+5.5).
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -124,6 +136,11 @@ CPU for its reset and seven conversions, operating point and netlist
 parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
+A record of 4096 conversions on the model takes about 2 s in Icarus. The
+system bench takes about 1 min of CPU a corner, most of it in the block
+circuits, and the agreement bench 20 min of CPU at tt, most of it in the
+telemetry procedure and the three offset searches on transistors.
+
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
 that CI aims at. The sign-off run of the converter took 1721 s of it. At
@@ -141,6 +158,7 @@ The following table lists where each part lives.
 | `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
+| `model/` | real-number model of the analog core, described in `doc/brasa_model.rst` |
 | `benches/` | ngspice benches, the converter harness, the tester procedures (`benches/logic/`), configurations for the runs outside CI (`crossings.toml`, `weights_mismatch.toml`) |
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
 | `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
