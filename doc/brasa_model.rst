@@ -36,12 +36,18 @@ the comparator decides
 
 .. code-block:: text
 
-   CMP = (top_p - top_n) + sigma * n > offset + trim shift
+   CMP = (top_p - top_n) + lift * (C_vref_p - C_vref_n) / C_total + sigma * n > offset + trim shift
 
 where n is a draw of ``$dist_normal`` from the seed in the parameter file
 and the trim shift is the magnitude TRIM[3:0] times the raising step when
 TRIM[4] = 1, and minus the magnitude times the lowering step when
-TRIM[4] = 0. CMP holds until the next CMPCLK.
+TRIM[4] = 0. CMP holds until the next CMPCLK. The lift term stands for
+the reference bounce at the start of each evaluation: the comparator's
+kick lifts VREF behind its 500 Ohm source by a few mV for some ns, and the
+lift reaches each top plate through the capacitance that it has on VREF
+(C_vref) in the DAC's present state. The two sides differ by the DAC's
+imbalance, so the term grows with the distance from midscale and reads as
+a gain error.
 
 2. Ports
 ========
@@ -121,6 +127,9 @@ its corner, as shown in the following table.
    * - comparator_noise
      - ``benches/comparator_noise.sp``
      - .noise estimate over the integration window
+   * - reference_lift
+     - ``benches/top_plate.sp`` and ``benches/comparator_noise.sp``
+     - VREF's mean lift after the start of an evaluation, over the integration window
    * - noise_seed
      - fixed
      - 1
@@ -147,16 +156,16 @@ array and the schematics of the other blocks.
      - ff_hot
    * - SNDR (dB)
      - 61.01
-     - 61.25
-     - 60.54
+     - 61.19
+     - 60.42
    * - Signal (dBFS)
-     - -0.57
+     - -0.59
      - -0.64
-     - -0.47
-   * - Gain error (%)
-     - 5.32
-     - 4.46
-     - 6.49
+     - -0.52
+   * - Gain error from charge sharing (%)
+     - 5.33
+     - 4.47
+     - 6.46
    * - Worst weight error (LSB)
      - 0.011
      - 0.009
@@ -177,16 +186,31 @@ array and the schematics of the other blocks.
      - 191
      - 117
      - 313
+   * - Integration window (ns)
+     - 3.2
+     - 11.7
+     - 1.5
+   * - Reference lift (mV)
+     - 3.04
+     - 0.47
+     - 6.56
 
 The signal reads above -1 dBFS by the gain error, because the codes span
 more than the input. The comparator noise is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 deck takes the input-referred density of .noise with the StrongARM held at
-its mid-window bias and averages it over the integration window (3.2 ns at
-tt, 11.7 ns at ss_cold, 1.5 ns at ff_hot). A run at reltol 1e-6 with a
-tenfold shorter step and ten times the frequency points gave 191.9 uV
-against 191.4 uV at tt. The latch's own noise while it regenerates is not
-counted.
+its mid-window bias and averages it over the integration window. A run at
+reltol 1e-6 with a tenfold shorter step and ten times the frequency points
+gave 191.9 uV against 191.4 uV at tt. The latch's own noise while it
+regenerates is not counted.
+
+The agreement bench (``signoff sim signoff/brasa.toml agreement --corner
+tt``, 2026-12-25) gives the eight telemetry inputs that the transistor
+converter's tester procedure chose to the model as well. The model reads
+the transistors' codes at all eight (40, 175, 309, 444, 579, 714, 848 and
+983), and it moves the 511 to 512 transition by 10.98 LSB at code 11111
+and by -10.90 LSB at code 01111, against 10.93 and -10.95 LSB on
+transistors (design note 5.5).
 
 A 4096-point record takes about 2 s in Icarus and 0.04 s in Verilator
 once built, and both give the same codes (``tests/test_model.py``).
@@ -199,5 +223,6 @@ of the comparator's input capacitance (design note 2.5). It has no DAC
 settling, kickback or reference droop, and one set of weights serves both
 sides, since the dac circuit measures one side. The track error has the
 sign of an unfinished settling, because the sampling circuit prints its
-size only. The model's gain error has not yet been checked against the
-transistors on the present array (design note 5.5).
+size only. The reference lift is one mean value over the integration
+window, taken at one DAC state, while on transistors it changes through
+the window and the comparator weighs it by its own gain.

@@ -791,13 +791,13 @@ patched copy read 49.6, 49.1 and 49.8 dB at tt, ss_cold and ff_hot
 (``signoff sim signoff/brasa.toml system`` at each corner on 2026-12-25,
 model with parameters from the extracted array and the schematic blocks).
 
-5.5 Model two codes off at the outermost telemetry inputs (open)
-----------------------------------------------------------------
+5.5 Model two codes off at the outermost telemetry inputs
+---------------------------------------------------------
 
-The agreement bench (``signoff sim signoff/brasa.toml agreement --corner
-tt`` on 2026-12-25, extracted array, schematic blocks) converted the eight
-telemetry inputs on transistors and on the model. The codes are shown in
-the following table.
+The first agreement run (``signoff sim signoff/brasa.toml agreement
+--corner tt`` on 2026-12-25, extracted array, schematic blocks) converted
+the eight telemetry inputs on transistors and on the model. The codes are
+shown in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -821,7 +821,7 @@ the following table.
      - 714
      - 848
      - 983
-   * - Model
+   * - First model
      - 39
      - 174
      - 308
@@ -831,26 +831,39 @@ the following table.
      - 849
      - 985
 
-The largest difference is 2 LSB, against the row's 1 LSB. The codes part
-in proportion to the input, so the gains differ: the model's gain error
-is 5.32 % and the transistors' 4.78 % in the same run (the telemetry bench
-read 2.12 % on the earlier array, before the shields of note 3.6 added
-about 0.07 pF on TOP). The model takes its gain from the core's top-plate
-capacitance, 4.209 pF a side from ``benches/top_plate.sp`` against
-3.996 pF of switched capacitance from the dac circuit. Of the 5.32 %,
-4.50 % is the array's own load on TOP (array_pf 4.176 pF in the dac
-circuit) and 0.82 % the comparator, the front end and the wiring estimate.
-The transistors behave as if the top plates carried about 22 fF less, or
-the DAC steps were 0.5 % larger.
+The largest difference was 2 LSB, against the row's 1 LSB, and the codes
+parted in proportion to the input. The model's gain error from charge
+sharing was 5.32 %, the transistors' 4.78 % in the same run (the telemetry
+bench read 2.12 % on the earlier array, before the shields of note 3.6
+added about 0.07 pF on TOP).
 
-Three causes were ruled out with copies of the top-plate deck at tt. A
-move from the common mode (MSB alone) and the three moves that return a
-+450 LSB sample to it gave the same 4.209 pF, so the load is linear over
-the range. Pulsing CMPCLK as the controller does left the top plates after
-the moves within 0.1 mV of the run without it. The held difference after
-track was 0.06 mV from the source's, so the sampling loses no gain. The
-cause is not found yet, and the row stays on the pending list.
+The charge sharing was not the cause. Copies of the top-plate deck at tt
+gave the same 4.209 pF a side for the MSB move from the common mode and
+for the three moves that return a +450 LSB sample to it, and in a
+conversion on transistors at +450 LSB each move's step in the reset phase
+matched the model's within 0.1 mV. The held difference after track was
+0.06 mV from the source's. The same conversion showed the cause: the
+seventh decision, at a residual of +2.74 mV, read low. At the start of
+each evaluation the comparator's tail rises and kicks both top plates up
+by about 8 mV. The kick's charge returns through the arrays, and the
+plates on VREF pass it to VREF, which has 500 Ohm and no decoupling, so
+VREF rose by 4.5 mV 1 ns into the evaluation and settled over about
+10 ns. That lift reaches each top plate through its capacitance on VREF,
+which differs between the sides by the DAC's state: at +450 LSB most of
+the P side's A halves are low and most of the N side's B halves high, so
+TOPN rose 13.6 mV against TOPP's 8.3 mV and the difference fell to
+-2.5 mV during the comparator's 3.2 ns window.
 
-The trim shifts agree: code 11111 raises the 511 to 512 transition by
-10.93 LSB on transistors and 10.98 LSB on the model, and code 01111 lowers
-it by 10.95 and 10.90 LSB.
+Fix. The model now adds to the compared difference the reference lift
+times the difference of the two sides' capacitance on VREF over the total.
+``benches/top_plate.sp`` pulses CMPCLK as the controller does and prints
+VREF's mean lift from the start of the evaluation after the last move,
+and the system bench takes the lift over the integration window of the
+comparator noise deck (3.04 mV at tt, 0.47 mV at ss_cold, 6.56 mV at
+ff_hot). The second agreement run gave the transistors' codes at all eight
+inputs (0 LSB), and the trim shifts agree: code 11111 raises the 511 to
+512 transition by 10.93 LSB on transistors and 10.98 LSB on the model, and
+code 01111 lowers it by 10.95 and 10.90 LSB. The converter itself is
+unchanged. Its telemetry row is taken from the line through the outermost
+codes, which absorbs this error, and the SNDR on the model stays above
+60 dB at every corner.

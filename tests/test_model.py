@@ -206,6 +206,19 @@ def test_track_settling_leaves_its_error(tmp_path):
     assert dc_codes(tmp_path, path, 250.25) == [512 + math.floor(250.25 * 0.99)] * 4
 
 
+def test_reference_lift_pulls_codes_towards_midscale(tmp_path):
+    # A high input moves the P side's A halves off VREF and the N side's B
+    # halves onto it, so a lift during evaluation raises TOPN more than
+    # TOPP and the late decisions read low, and the reverse below midscale.
+    ideal = [dc_codes(tmp_path, IDEAL, value)[0] for value in (449.5, 0.5, -449.5)]
+    path = parameter_file(tmp_path, reference_lift=3e-3)
+    lifted = [dc_codes(tmp_path, path, value)[0] for value in (449.5, 0.5, -449.5)]
+    assert ideal == [961, 512, 62]
+    assert 1 <= ideal[0] - lifted[0] <= 3
+    assert lifted[1] == 512
+    assert 1 <= lifted[2] - ideal[2] <= 3
+
+
 def test_noise_is_seeded_and_costs_its_share(tmp_path):
     sigma = 0.3e-3
     first = parameter_file(tmp_path, comparator_noise=sigma, noise_seed=11)

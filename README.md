@@ -52,8 +52,8 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
 | Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
-| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.3 dB | 60.5 dB | met |
-| Model against transistors, 8 telemetry inputs | at most 1 LSB | 2 LSB | | | missed |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.4 dB | met |
+| Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
 | Logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
@@ -73,10 +73,10 @@ each corner and `signoff sim signoff/brasa.toml agreement --corner tt` on
 2026-12-25, outside the CI run. The model takes its parameters from the
 block circuits at the same corner, with the extracted array (see
 `doc/brasa_model.rst`). The comparator noise in them is an estimate from
-.noise, because ngspice has no periodic noise analysis. On transistors the
-converter reads two codes below the model at the outermost telemetry
-input, because of a wrong decision at a residual of 1.2 LSB (design note
-5.5).
+.noise, because ngspice has no periodic noise analysis. The model carries
+the lift of VREF that the comparator's kick causes at the start of each
+evaluation, which on transistors moves the outermost telemetry codes by
+two (design note 5.5).
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -138,8 +138,9 @@ about 2.8 times as long.
 
 A record of 4096 conversions on the model takes about 2 s in Icarus. The
 system bench takes about 1 min of CPU a corner, most of it in the block
-circuits, and the agreement bench 20 min of CPU at tt, most of it in the
-telemetry procedure and the three offset searches on transistors.
+circuits, and the agreement bench 26 min of CPU at tt (13 min of wall
+time on two threads), most of it in the telemetry procedure and the three
+offset searches on transistors.
 
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
