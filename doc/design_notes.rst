@@ -839,11 +839,13 @@ added about 0.07 pF on TOP).
 
 The charge sharing was not the cause. Copies of the top-plate deck at tt
 gave the same 4.209 pF a side for the MSB move from the common mode and
-for the three moves that return a +450 LSB sample to it, and in a
-conversion on transistors at +450 LSB each move's step in the reset phase
-matched the model's within 0.1 mV. The held difference after track was
-0.06 mV from the source's. The same conversion showed the cause: the
-seventh decision, at a residual of +2.74 mV, read low. At the start of
+for the three moves that return a +450 LSB sample to it. A conversion on
+transistors at +450 LSB (a deck made by hand on the agreement run's header
+at tt, tester mode 4 with 1.0547 V added at the input, reltol 1e-4) read
+983, and each move's step in the reset phase matched the model's within
+0.1 mV. The held difference after track was 0.06 mV from the source's.
+The same conversion showed the cause: the seventh decision, at a residual
+of +2.74 mV, read low. At the start of
 each evaluation the comparator's tail rises and kicks both top plates up
 by about 8 mV. The kick's charge returns through the arrays, and the
 plates on VREF pass it to VREF, which has 500 Ohm and no decoupling, so
@@ -851,8 +853,9 @@ VREF rose by 4.5 mV 1 ns into the evaluation and settled over about
 10 ns. That lift reaches each top plate through its capacitance on VREF,
 which differs between the sides by the DAC's state: at +450 LSB most of
 the P side's A halves are low and most of the N side's B halves high, so
-TOPN rose 13.6 mV against TOPP's 8.3 mV and the difference fell to
--2.5 mV during the comparator's 3.2 ns window.
+TOPN rose 13.6 mV against TOPP's 8.3 mV, and 1 ns into the evaluation
+the difference was -2.5 mV. It came back to +1.6 mV only after 6 ns,
+when the latch had decided.
 
 Fix. The model now adds to the compared difference the reference lift
 times the difference of the two sides' capacitance on VREF over the total.
