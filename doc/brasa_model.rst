@@ -155,13 +155,13 @@ array and the schematics of the other blocks.
      - ss_cold
      - ff_hot
    * - SNDR (dB)
-     - 61.01
-     - 61.19
-     - 60.42
+     - 61.03
+     - 61.18
+     - 60.49
    * - Signal (dBFS)
      - -0.59
      - -0.64
-     - -0.52
+     - -0.53
    * - Gain error from charge sharing (%)
      - 5.33
      - 4.47
@@ -191,9 +191,9 @@ array and the schematics of the other blocks.
      - 11.7
      - 1.5
    * - Reference lift (mV)
-     - 3.04
-     - 0.47
-     - 6.56
+     - 2.91
+     - 0.44
+     - 6.97
 
 The signal reads above -1 dBFS by the gain error, because the codes span
 more than the input. The comparator noise is an estimate: ngspice has no

@@ -862,9 +862,13 @@ times the difference of the two sides' capacitance on VREF over the total.
 ``benches/top_plate.sp`` pulses CMPCLK as the controller does and prints
 VREF's mean lift from the start of the evaluation after the last move,
 and the system bench takes the lift over the integration window of the
-comparator noise deck (3.04 mV at tt, 0.47 mV at ss_cold, 6.56 mV at
-ff_hot). The second agreement run gave the transistors' codes at all eight
-inputs (0 LSB), and the trim shifts agree: code 11111 raises the 511 to
+comparator noise deck. At the default reltol the lift over the window was
+3.04 mV at tt, 5 % above a run at reltol 1e-4, and a run at 1e-5 with a
+tenfold shorter step stayed within 1.5 % of the latter, so the deck runs
+at reltol 1e-4 (2.91 mV at tt, 0.44 mV at ss_cold, 6.97 mV at ff_hot). The
+agreement runs with the lift, at 3.04 mV and again at 2.91 mV, both gave
+the transistors' codes at all eight inputs (0 LSB), and the trim shifts
+agree: code 11111 raises the 511 to
 512 transition by 10.93 LSB on transistors and 10.98 LSB on the model, and
 code 01111 lowers it by 10.95 and 10.90 LSB. The converter itself is
 unchanged. Its telemetry row is taken from the line through the outermost

@@ -52,7 +52,7 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
 | Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
-| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.4 dB | met |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.5 dB | met |
 | Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
 | Logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
@@ -138,7 +138,7 @@ about 2.8 times as long.
 
 A record of 4096 conversions on the model takes about 2 s in Icarus. The
 system bench takes about 1 min of CPU a corner, most of it in the block
-circuits, and the agreement bench 26 min of CPU at tt (13 min of wall
+circuits, and the agreement bench 29 min of CPU at tt (15 min of wall
 time on two threads), most of it in the telemetry procedure and the three
 offset searches on transistors.
 
