@@ -789,7 +789,8 @@ The planted fault is a slip one level up instead, B2A and B1A swapped on
 the array instance in ``spice/brasa_cdac.spice``. The system bench on a
 patched copy read 49.6, 49.1 and 49.8 dB at tt, ss_cold and ff_hot
 (``signoff sim signoff/brasa.toml system`` at each corner on 2026-12-25,
-model with parameters from the extracted array and the schematic blocks).
+model with parameters from the extracted array and the schematic blocks,
+before the reference lift of note 5.5), and 49.5 dB at tt with the lift.
 
 5.5 Model two codes off at the outermost telemetry inputs
 ---------------------------------------------------------

@@ -137,7 +137,7 @@ parsing included). The convergence bench's tenfold tighter stage takes
 about 2.8 times as long.
 
 A record of 4096 conversions on the model takes about 2 s in Icarus. The
-system bench takes about 1 min of CPU a corner, most of it in the block
+system bench takes about 1.5 min of CPU a corner, most of it in the block
 circuits, and the agreement bench 29 min of CPU at tt (15 min of wall
 time on two threads), most of it in the telemetry procedure and the three
 offset searches on transistors.
