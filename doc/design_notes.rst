@@ -786,3 +786,142 @@ as at the signed-off corners (notes 4.11 and 4.12), and stands on the
 pending list. The trim step is outside its 27 C window at three crossings,
 where the row is not held.
 
+
+5. Model
+========
+
+5.1 String parameter refused by Icarus
+--------------------------------------
+
+The first system testbench passed its own string parameter on to the
+model's ``PARAMETERS``, and Icarus 13 stopped with "Unable to bind
+variable". A small test showed that Icarus binds a string-typed parameter
+only to a literal. The model keeps ``parameter string PARAMETERS``, and the
+testbenches pass the file name as a literal from the macro
+``BRASA_PARAMETERS`` (``-DBRASA_PARAMETERS="..."``).
+
+5.2 Icarus and Verilator disagreed on 26 codes
+----------------------------------------------
+
+The ideal 4096-point record differed between the two simulators in 26
+codes, each by one. Verilator 5.046 rounds ``$realtime`` to the time unit
+when it stands inside a real expression (``0.5 * $realtime`` at 357.143 ns
+gave 178.5), so its sine and its track time were read at whole
+nanoseconds. The testbench and the model now copy ``$realtime`` into a
+variable first, and both simulators give the same codes.
+
+5.3 Comparator noise read 5.4 mV
+--------------------------------
+
+The first run of the noise deck at tt gave 5354 uV rms. The input-referred
+density rose from 17 nV per root hertz at 1 MHz to 2.2 uV at 10 GHz,
+because the noise was referred to the source behind 5 kOhm and the 4.1 pF
+load, whose pole at 8 MHz rolls the gain off. In the converter the top
+plates float while the comparator decides, so the noise is now referred to
+the comparator's own inputs: with the holds on, the source resistors drop
+to 1 mOhm and carry no noise. The same run then gave 191 uV rms.
+
+The first version also set the clock's DC value high for .noise. ngspice
+uses a source's DC value for the transient's operating point too, so the
+transient started in evaluation and found no window. The clock's level
+now follows the hold parameter, which is 0 in the transient.
+
+5.4 Planted array fault refused by the generators
+-------------------------------------------------
+
+The first planted circuit fault put the centre dummy's bottom plate on B0
+in both the schematic writer of ``scripts/make_cdac_array.py`` and the
+layout script. The layout script stopped with "VSS reaches no unit",
+because the dummy is the one active unit on VSS. A slip in the unit
+assignment is caught by the generator's own count of units a net, so no
+single slip in the array's generators changes a weight and still builds.
+The planted fault is a slip one level up instead, B2A and B1A swapped on
+the array instance in ``spice/brasa_cdac.spice``. The system bench on a
+patched copy read 49.6, 49.1 and 49.8 dB at tt, ss_cold and ff_hot
+(``signoff sim signoff/brasa.toml system`` at each corner on 2026-12-25,
+model with parameters from the extracted array and the schematic blocks,
+before the reference lift of note 5.5), and 49.5 dB at tt with the lift.
+
+5.5 Model two codes off at the outermost telemetry inputs
+---------------------------------------------------------
+
+The first agreement run (``signoff sim signoff/brasa.toml agreement
+--corner tt`` on 2026-12-25, extracted array, schematic blocks) converted
+the eight telemetry inputs on transistors and on the model. The codes are
+shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Input (LSB)
+     - -450
+     - -321.2
+     - -193.3
+     - -64.4
+     - 64.4
+     - 193.2
+     - 321.1
+     - 450.0
+   * - Transistors
+     - 40
+     - 175
+     - 309
+     - 444
+     - 579
+     - 714
+     - 848
+     - 983
+   * - First model
+     - 39
+     - 174
+     - 308
+     - 444
+     - 579
+     - 715
+     - 849
+     - 985
+
+The largest difference was 2 LSB, against the row's 1 LSB, and the codes
+parted in proportion to the input. The model's gain error from charge
+sharing was 5.32 %, the transistors' 4.78 % in the same run (the telemetry
+bench read 2.12 % on the earlier array, before the shields of note 3.6
+added about 0.07 pF on TOP).
+
+The charge sharing was not the cause. Copies of the top-plate deck at tt
+gave the same 4.209 pF a side for the MSB move from the common mode and
+for the three moves that return a +450 LSB sample to it. A conversion on
+transistors at +450 LSB (a deck made by hand on the agreement run's header
+at tt, tester mode 4 with 1.0547 V added at the input, reltol 1e-4) read
+983, and each move's step in the reset phase matched the model's within
+0.1 mV. The held difference after track was 0.06 mV from the source's.
+The same conversion showed the cause: the seventh decision, at a residual
+of +2.74 mV, read low. At the start of
+each evaluation the comparator's tail rises and kicks both top plates up
+by about 8 mV. The kick's charge returns through the arrays, and the
+plates on VREF pass it to VREF, which has 500 Ohm and no decoupling, so
+VREF rose by 4.5 mV 1 ns into the evaluation and settled over about
+10 ns. That lift reaches each top plate through its capacitance on VREF,
+which differs between the sides by the DAC's state: at +450 LSB most of
+the P side's A halves are low and most of the N side's B halves high, so
+TOPN rose 13.6 mV against TOPP's 8.3 mV, and 1 ns into the evaluation
+the difference was -2.5 mV. It came back to +1.6 mV only after 6 ns,
+when the latch had decided.
+
+Fix. The model now adds to the compared difference the reference lift
+times the difference of the two sides' capacitance on VREF over the total.
+``benches/top_plate.sp`` pulses CMPCLK as the controller does and prints
+VREF's mean lift from the start of the evaluation after the last move,
+and the system bench takes the lift over the integration window of the
+comparator noise deck. At the default reltol the lift over the window was
+3.04 mV at tt, 5 % above a run at reltol 1e-4, and a run at 1e-5 with a
+tenfold shorter step stayed within 1.5 % of the latter, so the deck runs
+at reltol 1e-4 (2.91 mV at tt, 0.44 mV at ss_cold, 6.97 mV at ff_hot). The
+agreement runs with the lift, at 3.04 mV and again at 2.91 mV, both gave
+the transistors' codes at all eight inputs (0 LSB), and the trim shifts
+agree: code 11111 raises the 511 to
+512 transition by 10.93 LSB on transistors and 10.98 LSB on the model, and
+code 01111 lowers it by 10.95 and 10.90 LSB. The converter itself is
+unchanged. Its telemetry row is taken from the line through the outermost
+codes, which absorbs this error, and the SNDR on the model stays above
+60 dB at every corner.

@@ -52,7 +52,8 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | Supply and reference power at 100 kS/s | at most 12 uW | 2.41 uW, analog only | | | open: controller not simulated |
-| Model SNDR, agreement | | | | | not built |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.5 dB | met |
+| Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
@@ -69,6 +70,16 @@ the project's own.
 | Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.09 ns | | | met (no corner) |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.233 ns | | | met (no corner) |
+
+The two model rows come from `signoff sim signoff/brasa.toml system` at
+each corner and `signoff sim signoff/brasa.toml agreement --corner tt` on
+2026-12-25, outside the CI run. The model takes its parameters from the
+block circuits at the same corner, with the extracted array (see
+`doc/brasa_model.rst`). The comparator noise in them is an estimate from
+.noise, because ngspice has no periodic noise analysis. The model carries
+the lift of VREF that the comparator's kick causes at the start of each
+evaluation, which on transistors moves the outermost telemetry codes by
+two (design note 5.5).
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -152,6 +163,12 @@ cores in three runs on 2026-12-25, both corners' timing included. The controller
 reset test take under a second each. CI runs the flow once, in its build
 step, and the flow bench only reads its reports.
 
+A record of 4096 conversions on the model takes about 2 s in Icarus. The
+system bench takes about 1.5 min of CPU a corner, most of it in the block
+circuits, and the agreement bench 29 min of CPU at tt (15 min of wall
+time on two threads), most of it in the telemetry procedure and the three
+offset searches on transistors.
+
 The whole of `.ci/run` took 1861 s (31.0 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25 (commit 3459ec9), just over
 the 30 minutes that CI aims at. The sign-off run of the converter took
@@ -171,7 +188,7 @@ The following table lists where each part lives.
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the controller's OpenROAD flow: design configuration, constraints, timing script, figure script |
-| `model/` | real-number model of the analog core |
+| `model/` | real-number model of the analog core, described in `doc/brasa_model.rst` |
 | `benches/` | ngspice benches, the converter harness, the tester procedures, controller bench and reset test (`benches/logic/`), configurations for the runs outside CI (`crossings.toml`, `weights_mismatch.toml`) |
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
 | `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
