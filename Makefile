@@ -67,6 +67,37 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 	iverilog -g2012 -o $@ $(COSIM_SOURCES)
 
 # ----------------------------------------------------------------------
+# Controller in kit cells for the power bench
+# ----------------------------------------------------------------------
+# The power bench simulates the controller from the flow's final netlist.
+# A Yosys synthesis of the RTL into the same cells stands in while
+# working, with CONTROLLER_NETLIST=$(BUILD)/synth/brasa_sar.v. The
+# subcircuit is always rewritten, so it never lags the netlist named.
+
+HD_KIT             := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY         := $(HD_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE           := $(HD_KIT)/spice/sky130_fd_sc_hd.spice
+CONTROLLER_NETLIST ?= $(BUILD)/flow/brasa_sar.v
+CONTROLLER_SPICE   := $(BUILD)/power/brasa_sar.spice
+CONTROLLER_PORTS   := clk rst_n cmp track eq cmpclk up[8:0] dn[8:0] dout[9:0] done
+NOT_USED           := -dont_use *lpflow* -dont_use *probe*
+
+.PHONY: synth controller-spice
+synth: $(BUILD)/synth/brasa_sar.v
+
+$(BUILD)/synth/brasa_sar.v: rtl/brasa_sar.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -p "read_slang $<; synth -top brasa_sar -flatten; \
+	    dfflibmap -liberty $(HD_LIBERTY) $(NOT_USED); abc -liberty $(HD_LIBERTY) $(NOT_USED); \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean -purge; tee -o $(@D)/stat.txt stat -liberty $(HD_LIBERTY); write_verilog -noattr -noexpr $@"
+
+controller-spice: $(CONTROLLER_NETLIST)
+	python3 scripts/verilog_to_spice.py $(CONTROLLER_NETLIST) --top brasa_sar \
+	    --cells $(HD_SPICE) --liberty $(HD_LIBERTY) --ports "$(CONTROLLER_PORTS)" \
+	    --bench-cells signoff/brasa.toml power -o $(CONTROLLER_SPICE)
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
