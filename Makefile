@@ -70,9 +70,10 @@ $(BUILD)/cosim/brasa_bench.vvp: $(COSIM_SOURCES)
 # Controller in kit cells for the power bench
 # ----------------------------------------------------------------------
 # The power bench simulates the controller from the flow's final netlist.
-# A Yosys synthesis of the RTL into the same cells stands in while
-# working, with CONTROLLER_NETLIST=$(BUILD)/synth/brasa_sar.v. The
-# subcircuit is always rewritten, so it never lags the netlist named.
+# A Yosys synthesis of the RTL into the same cells can stand in, with
+# CONTROLLER_NETLIST=$(BUILD)/synth/brasa_sar.v, but it uses other cells,
+# so the power bench's cell list must then change with it. The subcircuit
+# is always rewritten, so it never lags the netlist named.
 
 HD_KIT             := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIBERTY         := $(HD_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -103,12 +104,13 @@ controller-spice: $(CONTROLLER_NETLIST)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion signoff drift-span weights-mismatch crossings
+.PHONY: cosim test logic-test python-packages conversion power-tight signoff drift-span weights-mismatch crossings
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
 python-packages:
 	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 
 logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 	@mkdir -p $(BUILD)/logic
@@ -116,16 +118,21 @@ logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 	vvp -n $(BUILD)/logic/brasa_sar_tb.vvp | tee $(BUILD)/logic/brasa_sar_tb.log
 	grep -q "logic failures = 0" $(BUILD)/logic/brasa_sar_tb.log
 
-# One converter at typical, six conversions, and their codes. The power
-# rows of that bench stay open until the controller's own power is
-# simulated, so signoff's exit code is not the test here; the end line of
-# the record is.
-CONVERSION_LOG := $(BUILD)/signoff/brasa.sim.power/spec/power/tt/conversions.log
+# One converter at typical with the controller on transistors, and the
+# codes of its conversions at the power bench's fixed input.
+CONVERSION_LOG := $(BUILD)/signoff/brasa.sim.power/spec/power/tt/post.log
 
-conversion: netlist cosim layout
-	-signoff sim signoff/brasa.toml power --corner tt
-	grep -q "^end conversions" $(CONVERSION_LOG)
+conversion: netlist layout controller-spice
+	-signoff sim signoff/brasa.toml power --corner tt -j 1
+	grep "^codes:" $(CONVERSION_LOG)
 	cat $(CONVERSION_LOG)
+
+# The power bench at tenfold tighter reltol and maximum step, once, to show
+# that its figure is set by the circuit. Too long for CI; its figures go
+# into the design notes.
+power-tight: netlist layout controller-spice
+	signoff sim signoff/brasa.toml power --corner tt -j 1 --at tightening=10 --out $(BUILD)/power_tight
+	cat $(BUILD)/power_tight/spec/power/tt_tightening_10.0/post.log
 
 # Drift of a part trimmed far into its span: the drift procedure on two
 # mismatch samples with three comparator sigmas (9.3 mV, from the
@@ -153,6 +160,27 @@ signoff: netlist cosim layout
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+# From a sign-off run folder (its spec/values.csv and bench folders), with
+# the power bench's folder from another run if POWER_RUN is given. The
+# labels name the runs on the plots. SPECTRUM_RECORD, a system bench
+# record of codes, adds the model's spectrum.
+
+DATASHEET_RUN   ?= $(BUILD)/signoff/brasa
+DATASHEET_LABEL ?= sign-off run
+POWER_RUN       ?= $(DATASHEET_RUN)
+POWER_LABEL     ?= $(DATASHEET_LABEL)
+SPECTRUM_RECORD ?=
+SPECTRUM_LABEL  ?= system run
+
+.PHONY: datasheet-plots
+datasheet-plots: python-packages
+	python3 scripts/plot_datasheet.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
+	    --power-run $(POWER_RUN) --power-label "$(POWER_LABEL)" \
+	    $(if $(SPECTRUM_RECORD),--spectrum $(SPECTRUM_RECORD) --spectrum-label "$(SPECTRUM_LABEL)") --out doc
 
 # ----------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

@@ -240,6 +240,64 @@ def average_power_uw(rows, start, stop):
     return energy / (stop - start) * 1e6
 
 
+CONVERSION_S = 14 / 1.4e6
+PERIOD_TOLERANCE = 0.01
+
+
+def rising_edges(times, values, thresholds):
+    """Times at which values rise through thresholds, interpolated."""
+    edges = []
+    points = list(zip(times, values, thresholds))
+    for (time, value, level), (next_time, next_value, next_level) in zip(points, points[1:]):
+        below, above = value - level, next_value - next_level
+        if below < 0 <= above:
+            edges.append(time + (next_time - time) * -below / (above - below))
+    return edges
+
+
+def done_edges(rows, conversions):
+    """Rising DONE edges (at half the supply) that bound the first whole
+    conversions after the one that follows reset, each 14 clock cycles
+    long. Each row is time, VDD, its current, VREF, its current, DONE."""
+    edges = rising_edges([row[0] for row in rows], [row[5] for row in rows], [row[1] / 2 for row in rows])
+    if len(edges) < conversions + 1:
+        raise MeasureError(f"{len(edges)} DONE edges, too few for {conversions} whole conversions")
+    edges = edges[:conversions + 1]
+    for left, right in zip(edges, edges[1:]):
+        if abs((right - left) / CONVERSION_S - 1) > PERIOD_TOLERANCE:
+            raise MeasureError(f"a conversion from {left:g} s took {right - left:g} s, not {CONVERSION_S:g} s")
+    return edges
+
+
+def power_split(rows, conversions):
+    """Mean VDD and VREF power over whole conversions, microwatts."""
+    edges = done_edges(rows, conversions)
+    supply = [(row[0], row[1], row[2]) for row in rows]
+    reference = [(row[0], row[3], row[4]) for row in rows]
+    vdd_uw = average_power_uw(supply, edges[0], edges[-1])
+    vref_uw = average_power_uw(reference, edges[0], edges[-1])
+    return {"vdd_uw": vdd_uw, "vref_uw": vref_uw, "total_uw": vdd_uw + vref_uw, "conversions": conversions,
+            "conversion_us": (edges[-1] - edges[0]) / conversions * 1e6}
+
+
+def codes_at_done(rows, threshold):
+    """DOUT in the middle of every DONE pulse. Each row is time, DONE,
+    then DOUT[9] down to DOUT[0]."""
+    times = [row[0] for row in rows]
+    rises = rising_edges(times, [row[1] for row in rows], [threshold] * len(rows))
+    falls = rising_edges(times, [-row[1] for row in rows], [-threshold] * len(rows))
+    codes = []
+    for rise in rises:
+        fall = next((time for time in falls if time > rise), None)
+        if fall is None:
+            break
+        middle = min(rows, key=lambda row: abs(row[0] - (rise + fall) / 2))
+        codes.append(sum(1 << (9 - index) for index, level in enumerate(middle[2:12]) if level > threshold))
+    if not codes:
+        raise MeasureError("DONE never made a whole pulse")
+    return codes
+
+
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
@@ -256,6 +314,14 @@ def main(argv=None):
     parser.add_argument("--conversions", type=int, default=4, help="power: whole conversions averaged")
     args = parser.parse_args(argv)
     try:
+        if args.figure == "power":
+            rows = read_columns(args.folder / "power.dat", 5)
+            figures = power_split(rows, args.conversions)
+            supply = sorted(row[1] for row in rows)[len(rows) // 2]
+            codes = codes_at_done(read_columns(args.folder / "codes.dat", 11), supply / 2)
+            print("codes: " + " ".join(map(str, codes)))
+            show(figures | {"code": codes[-1], "code_spread": max(codes) - min(codes)})
+            return 0
         records = read_records(args.folder / "conversions.log")
         if args.figure == "telemetry":
             show(telemetry(records))
@@ -269,12 +335,6 @@ def main(argv=None):
         elif args.figure == "startup":
             phases = sorted({item.phase for item in records.conversions if item.phase.startswith("startup")})
             show({"error_lsb": startup(records, phases) if phases else startup(records, ["startup"])})
-        elif args.figure == "power":
-            times = [item.time_ns * 1e-9 for item in records.conversions]
-            if len(times) <= args.conversions:
-                raise MeasureError(f"{len(times)} conversions, too few to average {args.conversions}")
-            rows = read_columns(args.folder / "power.dat", 4)
-            show({"analog_uw": average_power_uw(rows, times[-1 - args.conversions], times[-1])})
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")

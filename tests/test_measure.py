@@ -294,3 +294,108 @@ def test_power_refuses_a_garbled_waveform(tmp_path):
     path.write_text("0 1.8 0 1e-6 0 1.2 0 0\n1e-6 1.8 1e-6 nonsense 1e-6 1.2 1e-6 0\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
         measure.read_columns(path, 4)
+
+
+def conversion_rows(current_of, edges=(10e-6, 20e-6, 30e-6, 40e-6, 50e-6), stop=52e-6, step=0.05e-6, high=0.7e-6):
+    """Rows of time, VDD, its current, VREF, its current and DONE, with
+    DONE high for 0.7 us after each edge and the currents given by time."""
+    rows = []
+    for index in range(round(stop / step) + 1):
+        time = index * step
+        done = 1.8 if any(edge <= time < edge + high for edge in edges) else 0.0
+        supply, reference = current_of(time)
+        rows.append((time, 1.8, supply, 1.2, reference, done))
+    return rows
+
+
+def test_power_split_of_constant_currents():
+    figures = measure.power_split(conversion_rows(lambda time: (2e-6, 1e-6)), 4)
+    assert figures["vdd_uw"] == pytest.approx(3.6, rel=1e-6)
+    assert figures["vref_uw"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["total_uw"] == pytest.approx(4.8, rel=1e-6)
+    assert figures["conversion_us"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_power_window_runs_from_rising_done_edges():
+    # A burst after the last rising edge, while DONE is still high, lies
+    # outside a window of rising edges and inside one of falling edges.
+    def current(time):
+        return 2e-6 + 100e-6 * (30.2e-6 <= time < 30.5e-6), 0.0
+    figures = measure.power_split(conversion_rows(current), 2)
+    assert figures["vdd_uw"] == pytest.approx(3.6, rel=1e-3)
+    figures = measure.power_split(conversion_rows(current), 3)
+    assert figures["vdd_uw"] == pytest.approx((3.6 * 30 + 180 * 0.3) / 30, rel=1e-2)
+
+
+def test_power_split_keeps_supply_and_reference_apart():
+    figures = measure.power_split(conversion_rows(lambda time: (0.0, 5e-6)), 4)
+    assert figures["vdd_uw"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vref_uw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_power_skips_the_conversion_after_reset():
+    # Current drawn before the first DONE edge only, as during reset.
+    figures = measure.power_split(conversion_rows(lambda time: (50e-6 * (time < 9e-6), 0.0)), 4)
+    assert figures["vdd_uw"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges, conversions, words", [
+    ((10e-6, 20e-6, 30e-6), 4, "3 DONE edges, too few for 4"),
+    ((10e-6, 20e-6, 25e-6, 40e-6, 50e-6), 4, "not 1e-05 s"),
+    ((10e-6, 15e-6, 20e-6, 25e-6, 30e-6), 4, "not 1e-05 s"),
+])
+def test_power_refuses_a_controller_off_its_rate(edges, conversions, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.power_split(conversion_rows(lambda time: (1e-6, 0.0), edges=edges), conversions)
+
+
+def code_rows(codes, edges=(10e-6, 20e-6, 30e-6)):
+    """Rows of time, DONE and DOUT[9:0], each code set 0.2 us before its
+    DONE pulse."""
+    rows = []
+    for index in range(round(32e-6 / 0.01e-6) + 1):
+        time = index * 0.01e-6
+        done = 1.8 if any(edge <= time < edge + 0.7e-6 for edge in edges) else 0.0
+        code = next((code for edge, code in reversed(list(zip(edges, codes))) if time >= edge - 0.2e-6), 0)
+        rows.append((time, done, *[1.8 * (code >> bit & 1) for bit in range(9, -1, -1)]))
+    return rows
+
+
+def test_codes_read_in_the_middle_of_done():
+    assert measure.codes_at_done(code_rows([640, 641, 5]), 0.9) == [640, 641, 5]
+
+
+def test_codes_keep_the_bit_order():
+    assert measure.codes_at_done(code_rows([512 + 1, 2, 256]), 0.9) == [513, 2, 256]
+
+
+def test_codes_need_a_whole_done_pulse():
+    with pytest.raises(measure.MeasureError, match="never made a whole pulse"):
+        measure.codes_at_done(code_rows([640], edges=(31.5e-6,)), 0.9)
+
+
+@pytest.mark.parametrize("codes, spread", [([640, 642, 641], 2), ([642, 640, 641], 2)])
+def test_power_command_prints_codes_and_spread(tmp_path, capsys, codes, spread):
+    rows = conversion_rows(lambda time: (2e-6, 1e-6))
+    (tmp_path / "power.dat").write_text("\n".join(
+        " ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) for row in rows) + "\n")
+    (tmp_path / "codes.dat").write_text("\n".join(
+        " ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) for row in code_rows(codes)) + "\n")
+    assert measure.main(["power", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"code_spread = {spread}" in out and f"code = {codes[-1]}" in out
+    assert "total_uw = 4.8" in out and "vdd_uw = 3.6" in out and "vref_uw = 1.2" in out
+
+
+def test_power_command_fails_without_codes(tmp_path, capsys):
+    rows = conversion_rows(lambda time: (2e-6, 1e-6))
+    (tmp_path / "power.dat").write_text("\n".join(
+        " ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) for row in rows) + "\n")
+    assert measure.main(["power", str(tmp_path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
+
+
+def test_power_command_refuses_a_garbled_waveform(tmp_path, capsys):
+    (tmp_path / "power.dat").write_text("0 1.8 0 2e-6 0 1.2 0 1e-6 0 0\n1e-6 1.8 1e-6 2e-6 1e-6\n")
+    assert measure.main(["power", str(tmp_path)]) == 1
+    assert "5 numbers, not 10" in capsys.readouterr().out

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -180,3 +181,13 @@ def test_bench_cell_list_must_hold_every_cell(tmp_path, capsys):
     config.write_text(f'[[bench]]\nname = "power"\ncell = {listed[1:]!r}\n'.replace("'", '"'))
     assert convert.main(arguments) == 1
     assert "lacks sky130_fd_sc_hd__buf_1" in capsys.readouterr().err
+
+
+def test_power_bench_connects_the_controller_in_port_order():
+    ports = re.search(r"(?m)^CONTROLLER_PORTS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text())[1]
+    bits = [re.sub(r"[\[\]]", "", bit) for bit in convert.expand_ports(ports)]
+    deck = (ROOT / "benches/power.sp").read_text().replace("\n+", " ")
+    line = next(line.split() for line in deck.splitlines() if line.startswith("xcontroller "))
+    assert line[-1] == "brasa_sar" and line[-3:-1] == ["vdd", "0"]
+    nodes = [{"clock": "clk", "reset_n": "rst_n"}.get(node, node) for node in line[1:-3]]
+    assert nodes == bits
