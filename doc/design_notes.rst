@@ -69,6 +69,43 @@ the highest input below it, and the bench prints that span as
 ``edge_spread_lsb`` (telemetry) or ``offset_spread_lsb`` (trim and drift).
 Monotonic records give the same transitions as before and a spread of 0.
 
+1.7 Power bench over its time
+-----------------------------
+
+The power bench ran the controller in d_cosim, which counts no logic
+power, and printed 2.28 uW for the analog blocks alone. It now simulates
+the controller at transistor level from its gate-level netlist, which
+``scripts/verilog_to_spice.py`` turns into a subcircuit of kit cells.
+
+Before the flow's netlist was built, a Yosys synthesis of the same RTL
+stood in (151 cells, 1921 MOSFETs). Averaged over four conversions it
+gave 4.31 uW at tt, 3.23 uW from VDD and 1.08 uW from VREF, code 646 at
+every conversion for 0.3 V differential input (S+X, ``signoff sim
+signoff/brasa.toml power --corner tt`` on 2026-12-25, run P1). That run
+took 1046 s of one core for 52 us, against the ten minutes planned. The
+four conversions gave 4.309, 4.306, 4.303 and 4.303 uW each, so the bench
+now averages two and stops at 32 us.
+
+The flow's final netlist (210 cells, 3015 MOSFETs, with a clock tree of
+nine clkbuf_16 and 33 clkdlybuf4s15_1 hold buffers) did not finish the
+32 us in the 30 minutes that a deck may take, nor did its tenfold tighter
+run. The controller alone, from that netlist in a deck of its own with an
+ideal comparator output, took 181 s of analysis for 6 us and drew 4.3 uW
+between 2 and 6 us, about twice the Yosys netlist's share. The bench now
+allows 60 minutes, which is far over what CI can give it, and the power
+row stays pending until a faster bench or controller netlist brings it
+back inside CI.
+
+1.8 Listed cells that the deck did not use
+------------------------------------------
+
+With the cells of both the flow's netlist and the Yosys stand-in in the
+power bench's cell list, signoff refused the run ("the deck of bench
+power does not instantiate ..."). The list now holds only the cells of
+the flow's netlist and of the converter core. ``make controller-spice``
+fails with the missing names when the netlist uses a cell that the list
+lacks, so a change of the flow's cells shows before a run.
+
 2. Comparator
 =============
 

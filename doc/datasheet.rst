@@ -1,0 +1,465 @@
+==========================================
+BRASA 10-bit 100 kS/s SAR ADC datasheet
+==========================================
+
+1. Description
+==============
+
+BRASA is a 10-bit, 100 kS/s differential charge-redistribution SAR ADC
+hard macro on SKY130 for the housekeeping channel of a power-management
+chip. It converts divided battery, rail and die-temperature voltages from
+a supply of 1.62 to 1.98 V at -40 to 125 C, against a 1.2 V reference.
+The full scale is 2.4 V differential, so one LSB is 2.34 mV. The
+comparator offset is trimmed in production through a 5-bit signed code.
+
+Two bootstrapped NMOS switches sample the inputs onto the top plates of
+two binary-weighted arrays of 512 cap_mim_m3_1 units each. Inverters on
+the VREF rail drive the bottom plates, with every capacitor from two units
+up split into halves that start at VREF and VSS, so the top plates stay at
+the input common mode during the search. A StrongARM comparator with a
+low-threshold PMOS input pair and a capacitive trim bank on the input
+pair's drains compares the top plates. A synchronous controller in
+sky130_fd_sc_hd cells makes one decision a cycle, MSB first, and a
+conversion takes 14 cycles of a 1.4 MHz clock.
+
+Every figure in this datasheet is marked with the netlist that produced
+it, as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Mark
+     - Netlist
+   * - S
+     - Every block from its schematic, with estimated wire loads.
+   * - S+X
+     - Blocks from their schematics, with the DAC unit array from its
+       extracted layout (capacitance only).
+   * - X
+     - The extracted layout of the DAC unit array.
+   * - M
+     - The real-number behavioural model.
+
+Unless a row says otherwise, the figures come from the sign-off run
+``signoff run signoff/brasa.toml`` made by ``.ci/run`` in a fresh clone on
+2026-12-25 at commit 85d1291 (run A). Converter figures are taken at
+reltol 1e-4, where tenfold tighter settings leave every code unchanged
+(row ``convergence``). In that run the controller runs in Icarus through
+d_cosim, beside the analog blocks on transistors. The power figures of
+section 7 come from the power bench with the controller at transistor
+level (run P1, section 7).
+
+2. Block diagram
+================
+
+The macro's signal path is shown below. Resistances at the inputs are
+those of the benches' sources.
+
+::
+
+   VINP -[5k]-[bootstrap]--+-- TOPP --+----------------------------+
+                           |          |                            |
+                    [array P, 512u]  [EQ]   [StrongARM + trim] ----+-- CMP --> [brasa_sar] --> DOUT[9:0], DONE
+                    [17 drivers]      |        ^ CMPCLK  ^ TRIM[4:0]            |  ^ CLK, RST_N
+                           |          |                                         |
+   VINN -[5k]-[bootstrap]--+-- TOPN --+                                         |
+                    [array N, 512u]  <----- UP[8:0], DN[8:0] (kit buffers) -----+
+                    [17 drivers]     <----- TRACK, EQ (kit buffers) ------------+
+
+Every logic signal reaches the analog blocks through a kit buffer
+(sky130_fd_sc_hd buf_1, buf_2 or inv_1), and the clock enters through a
+clkbuf_2.
+
+3. Pins
+=======
+
+The macro pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V, logic, comparator and front end
+   * - VSS
+     - supply
+     - ground
+   * - VREF
+     - supply
+     - 1.2 V reference, drives the DAC bottom plates only
+   * - VINP, VINN
+     - analog in
+     - differential input, each 0 to 1.2 V about a common mode of 0.5 to
+       0.7 V
+   * - CLK
+     - in
+     - 1.4 MHz conversion clock, 14 cycles a conversion
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - TRIM[4:0]
+     - in
+     - comparator offset trim, TRIM[4] the sign and TRIM[3:0] the
+       magnitude (section 6)
+   * - DOUT[9:0]
+     - out
+     - conversion result, offset binary, 512 at zero differential input
+   * - DONE
+     - out
+     - high for one cycle while a new DOUT is valid
+
+4. Timing
+=========
+
+A conversion takes 14 cycles of CLK, which gives 100 kS/s at 1.4 MHz. The
+phases of a conversion are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Cycles
+     - Phase
+     - Action
+   * - 0, 1
+     - track
+     - TRACK high from the rising edge of cycle 0 to that of cycle 2
+       (1.43 us), the top plates follow the inputs
+   * - 2 to 11
+     - compare
+     - CMPCLK high in the second half of each cycle, one decision a cycle,
+       MSB first; the DAC moves at the next rising edge and settles in the
+       first half of the cycle (357 ns)
+   * - 12
+     - output
+     - DOUT loaded at the rising edge that starts the cycle, DONE high for
+       the cycle
+   * - 13
+     - reset
+     - DAC moves cleared, EQ shorts TOPP to TOPN in the second half
+
+DOUT holds its value from the start of cycle 12 until the same edge of the
+next conversion, so it may be read at the falling edge of DONE. While
+RST_N is low the controller waits in cycle 13 with EQ high and TRACK low.
+The first conversion starts at the first rising edge of CLK after RST_N is
+released. RST_N must be held low while the supplies ramp, and the first
+conversion after the ramp is then within 1 LSB of the settled code
+(section 5).
+
+5. Electrical characteristics
+=============================
+
+The figures at the three sign-off corners are shown in the following
+table. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), with VREF at 1.2 V.
+The limit is the specification's for the rows it sets and the project's
+for the others. An empty cell is a corner at which the row is not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 12 12 12 8 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Mark
+     - Status
+   * - Telemetry error after trim, 8 DC inputs
+     - at most 3 LSB, 1 LSB at tt
+     - 0.008 LSB
+     - 0.008 LSB
+     - 1.007 LSB
+     - S+X
+     - met
+   * - Gain error, line through the two outermost codes
+     - reported
+     - 2.12 %
+     - 2.11 %
+     - 1.99 %
+     - S+X
+     - reported
+   * - Telemetry error at 0.5 V and 0.7 V input common mode
+     - at most 1 LSB
+     - 0.007, 0.008 LSB
+     -
+     -
+     - S+X
+     - met
+   * - Codes 48 LSB beyond full scale
+     - 1023 and 0
+     - yes
+     - yes
+     - yes
+     - S+X
+     - met
+   * - Codes moved by tenfold tighter integration
+     - none
+     - 0
+     - 0
+     -
+     - S+X
+     - met
+   * - Offset after trim, 3 mismatch samples, 27 C
+     - within 1 LSB
+     - -0.70 to 0.10 LSB
+     -
+     -
+     - S+X
+     - met
+   * - Offset before trim, same samples
+     - reported
+     - -2.23 to 1.62 LSB
+     -
+     -
+     - S+X
+     - reported
+   * - Offset at -40 C and 125 C after the 27 C trim
+     - within 5 LSB
+     - -0.98 to 0.21 LSB
+     -
+     -
+     - S+X
+     - met
+   * - Full-scale step error at the end of track
+     - at most 0.5 LSB
+     -
+     - 0.155 LSB
+     -
+     - S+X
+     - met
+   * - First conversion after power-up against the settled code,
+       reset held through the supply ramp
+     - at most 1 LSB
+     - void
+     - void
+     - 0 LSB
+     - S+X
+     - open
+   * - The same with the clock started after the ramp
+     - at most 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - S+X
+     - met
+   * - Least switch gate-source voltage, share of VDD
+     - at least 0.85
+     - 0.908
+     - 0.901
+     - 0.895
+     - S+X
+     - met
+   * - Greatest front-end oxide voltage, share of VDD
+     - at most 1
+     - 1.0014
+     - 1.0016
+     - 1.0006
+     - S+X
+     - missed
+   * - Comparator decision, 0.1 LSB at 0.7 V common mode
+     - at most 100 ns
+     - 7.3 ns
+     - 29.0 ns
+     - 3.8 ns
+     - S
+     - met
+   * - Comparator offset, mean and 3 sigma, 20 samples, over the trim
+       half-span
+     - within 1
+     - -0.42 to 0.31
+     -
+     -
+     - S
+     - met
+   * - Trim step, mean over the span
+     - 0.55 to 0.85 LSB at tt
+     - 0.73 LSB
+     -
+     -
+     - S
+     - met
+   * - Trip-point shift at TRIM = 11111 and 01111
+     - at least 1 LSB
+     - 10.9, 10.9 LSB
+     - 4.9, 4.9 LSB
+     - 17.1, 17.2 LSB
+     - S
+     - met
+   * - Comparator hysteresis
+     - within 0.1 LSB
+     - -0.003 LSB
+     - 0.000 LSB
+     - -0.003 LSB
+     - S
+     - met
+   * - Unit capacitor of the DAC array
+     - at most 10 fF
+     - 7.88 fF
+     - 9.54 fF
+     - 6.46 fF
+     - X
+     - met
+   * - Worst weight error of a switched capacitor
+     - at most 0.02 LSB
+     - 0.080 LSB
+     - 0.063 LSB
+     - 0.097 LSB
+     - X
+     - missed
+   * - Supply and reference power at 100 kS/s, controller from the
+       flow's netlist (section 7)
+     - at most 12 uW
+     - not yet measured
+     -
+     -
+     - S+X
+     - open
+   * - SNDR, 10 kHz at -1 dBFS
+     - at least 56 dB
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - M
+     - open
+   * - Model against transistors, 8 telemetry inputs
+     - within 1 LSB
+     - not yet measured
+     -
+     -
+     - M
+     - open
+
+The model's rows wait for its system bench, and so do the plots of its
+transfer error, DNL and SNDR spectrum. ``make datasheet-plots`` already
+plots the spectrum from a system bench record of codes (one a line), but
+no record has been made, and the transfer error and DNL have no record
+format yet, so they are not plotted.
+
+At ff_hot the telemetry error comes from a step of about 2 LSB across
+midscale, whose cause is not yet confirmed. The oxide row misses its limit
+by 0.16 % of VDD at most, from chains of switching kicks at the logic
+edges. The weight errors of run A belong to the first drawn array, and the
+paired-column array that replaced it gave 0.0109, 0.0092 and 0.0127 LSB in
+``signoff sim signoff/brasa.toml dac`` runs at each corner on 2026-12-25,
+which are outside run A. The power-up runs of run A at tt and ss_cold
+were void because the co-simulation logged "XSPICE time is behind vtime"
+during the ramp. With EQ held high under reset and the paired-column array
+they ran clean at all three corners in ``signoff sim signoff/brasa.toml
+startup`` runs on 2026-12-25 (0 LSB at each, S+X), also outside run A.
+
+6. Trim procedure
+=================
+
+The trim code is signed. TRIM[4] = 1 raises the 511 to 512 transition and
+TRIM[4] = 0 lowers it, and TRIM[3:0] sets the magnitude in 15 steps of
+0.73 LSB at 27 C typical (S). The trim bank is a set of binary-weighted
+capacitors on the drains of the comparator's input pair.
+
+The production procedure runs at 27 C with zero differential input at the
+pins and one conversion a step:
+
+1. Convert with TRIM = 00000. A code of 512 or above sets TRIM[4] to 1,
+   a lower code sets it to 0.
+2. For each magnitude bit from TRIM[3] down to TRIM[0], set the bit and
+   convert. Clear the bit again if the code has crossed to the other side
+   of 512.
+3. Keep the code for the part's life.
+
+The search takes five conversions and leaves at most one step of
+residue. The offsets of three mismatch samples before and after the
+search, and after it at both ends of the temperature range, are plotted
+below (S+X, run A, made by ``make datasheet-plots`` from that run).
+
+.. image:: brasa_trim_residue.png
+
+7. Power
+========
+
+Supply and reference power are taken together over two whole conversions
+at 100 kS/s, from one rising edge of DONE to the second after it, after
+the first conversion that follows reset. The controller runs at
+transistor level from its gate-level netlist in sky130_fd_sc_hd cells,
+beside the analog blocks (bench ``power``). The clock and reset enter
+through 1 kOhm, the supply through 1 Ohm and the reference through
+500 Ohm. The input is held at 0.3 V differential about 0.6 V and TRIM at
+00000, and each DOUT and DONE pin carries 5 fF.
+
+The bench has not yet given a figure with the controller from the flow's
+final netlist, because that run does not finish within the time that a
+bench may take (design note 1.7). The figures that exist are shown in the
+following table, each with its netlist and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - VDD
+     - VREF
+     - Total
+     - Mark
+   * - Controller from the flow's final netlist, limit 12 uW (6 uW
+       stretch)
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - S+X
+   * - Run P1: controller from a Yosys synthesis of the same RTL into
+       the same cells, four conversions, reltol 1e-4 (``signoff sim
+       signoff/brasa.toml power --corner tt`` on 2026-12-25)
+     - 3.23 uW
+     - 1.08 uW
+     - 4.31 uW
+     - S+X
+   * - Analog blocks alone, controller in d_cosim (run A, bench power of
+       that tree)
+     -
+     -
+     - 2.28 uW
+     - S+X
+
+No tenfold tighter run of the power bench has finished yet, so none of
+these figures is signed off. Run P1 read code 646 at each of its five
+conversions. The split of run P1 is plotted below, made by ``make
+datasheet-plots`` from that run.
+
+.. image:: brasa_power_split.png
+
+8. Layout
+=========
+
+The DAC unit array is the one block drawn so far. It holds one side's 512
+units, drawn 1.75 x 1.75 um, in 16 rows of 32 inside a ring of 100 dummy
+units, with every capacitor of two units or more in point-symmetric pairs
+about the centre. The cell is 169.6 x 76.3 um. ``signoff run
+signoff/brasa_array.toml`` in the same CI run as run A ended SIGNOFF PASS,
+with the results shown in the following table (X).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's rules
+     - no error
+     - 0
+   * - LVS against the schematic
+     - match
+     - match
+   * - Planted layout fault (a unit's via on the next track)
+     - caught
+     - caught by LVS
+
+The array's own datasheet is ``doc/brasa_cdac_array.rst``. The front end,
+the comparator, the drivers and the controller are not drawn yet, so
+every figure outside this section that involves them comes from their
+schematics.

@@ -30,7 +30,10 @@ The figures below come from the sign-off run `signoff run signoff/brasa.toml`
 that `.ci/run` made in a fresh clone on 2026-12-25 (commit 85d1291). The
 DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
-through d_cosim. The converter benches run at reltol 1e-4, where the
+through d_cosim. The power row alone comes from a later run of the power
+bench, `signoff sim signoff/brasa.toml power --corner tt` on 2026-12-25,
+with the controller at transistor level from a Yosys synthesis of its
+RTL into kit cells. The converter benches run at reltol 1e-4, where the
 convergence row shows that tenfold tighter settings leave the codes
 unchanged. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). The first rows
@@ -51,7 +54,7 @@ the project's own.
 | Least switch gate-source voltage, share of VDD | at least 0.85 | 0.908 | 0.901 | 0.895 | met |
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
-| Supply and reference power at 100 kS/s | at most 12 uW | 2.28 uW, analog only | | | open: controller not simulated |
+| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 4.31 uW with a Yosys netlist of the controller | | | open: the flow's netlist does not finish in time (design note 1.7) |
 | Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
@@ -94,7 +97,9 @@ a required tool: its last line decides, and only `SIGNOFF PASS` is signed
 off (`SIGNOFF OPEN` means every failure is on the pending list).
 
 Run a conversion at typical, which builds the netlists, the array layout
-and the controller and prints the codes of six conversions at zero input:
+and the controller's subcircuit of kit cells from the flow's netlist, and
+prints the codes of three conversions at 0.3 V differential input with the
+controller on transistors (the power bench):
 
     make conversion
 
@@ -115,14 +120,19 @@ recorded in the design notes, as shown in the following table.
 | `make drift-span` | drift procedure with 9.3 mV and -25 mV added at the input | design note 2.9 |
 | `make weights-mismatch` | dac bench weight errors at ten mismatch seeds | design note 3.7 |
 | `make layout-image` | picture of the array from its GDS | `doc/brasa_cdac_array.png` |
+| `make power-tight` | power bench at tenfold tighter reltol and maximum step | design note 1.7 |
+| `make datasheet-plots` | plots of a sign-off run for the datasheet | `doc/datasheet.rst` |
 
 ## 3. Run times
 
-One conversion on transistors at tt takes about 18 s of one core at the
-benches' reltol of 1e-4 (`make conversion` on 2026-12-25: 137 s of
-CPU for its reset and seven conversions, operating point and netlist
-parsing included). The convergence bench's tenfold tighter stage takes
-about 2.8 times as long.
+One conversion on transistors at tt, with the controller in d_cosim, takes
+about 18 s of one core at the benches' reltol of 1e-4 (the power bench of
+the earlier tree on 2026-12-25: 137 s of CPU for its reset and seven
+conversions, operating point and netlist parsing included). The
+convergence bench's tenfold tighter stage takes about 2.8 times as long.
+With the controller on transistors the power bench took 1046 s of one
+core for 52 us with the Yosys netlist, and did not finish its 32 us in
+30 minutes with the flow's netlist (design note 1.7).
 
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
@@ -137,7 +147,7 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: brasa_frontend, brasa_comparator and brasa_dac_driver drawn by hand, brasa_cdac_array typed out by its script |
-| `scripts/` | script that types out the regular array schematic and the layout's plan, the layout picture, the crossing table |
+| `scripts/` | script that types out the regular array schematic and the layout's plan, the layout picture, the crossing table, the gate-level netlist to SPICE, the datasheet plots |
 | `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
@@ -145,4 +155,4 @@ The following table lists where each part lives.
 | `measure/` | figures from the bench records: codes, transitions, telemetry error, power |
 | `tests/` | controller testbench, tester and measurement tests, netlist checks, known-answer tests of the deck measurements on ideal stand-ins (`tests/standins/`), planted faults (`tests/faults/`), recorded inputs (`tests/cases/`) |
 | `signoff/` | sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
-| `doc/` | design review table, design notes, the array's datasheet and its picture |
+| `doc/` | the macro's datasheet and its plots, design review table, design notes, the array's datasheet and its picture |
