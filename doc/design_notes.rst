@@ -89,12 +89,16 @@ now averages two and stops at 32 us.
 The flow's final netlist (210 cells, 3015 MOSFETs, with a clock tree of
 nine clkbuf_16 and 33 clkdlybuf4s15_1 hold buffers) did not finish the
 32 us in the 30 minutes that a deck may take, nor did its tenfold tighter
-run. The controller alone, from that netlist in a deck of its own with an
-ideal comparator output, took 181 s of analysis for 6 us and drew 4.3 uW
-between 2 and 6 us, about twice the Yosys netlist's share. The bench now
-allows 60 minutes, which is far over what CI can give it, and the power
-row stays pending until a faster bench or controller netlist brings it
-back inside CI.
+run. The controller alone, in a deck of its own with a square wave for the
+comparator output and reset released at 1 us, shows why. From the flow's
+netlist it took 181 s of analysis and 1891 time points for 6 us, and drew
+4.30 uW between 2 and 6 us. From the Yosys netlist it took 75 s and 1293
+time points, and drew 1.69 uW. The flow's clock tree and hold buffers
+cost 2.5 times the power and 2.4 times the CPU time. Both runs were made
+once, outside the benches, with the kit's full cell library included. The
+bench now allows 60 minutes, which is far over what CI can give it, and
+the power row stays pending until a faster bench or a leaner clock tree
+brings it back inside CI.
 
 1.8 Listed cells that the deck did not use
 ------------------------------------------
