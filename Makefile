@@ -99,17 +99,50 @@ gate-test: $(BUILD)/flow/brasa_sar.v
 	grep -q "^unknown_outputs = 0$$" $(GATE_LOGIC)/reset.log
 
 # ----------------------------------------------------------------------
+# Controller in kit cells for the power bench
+# ----------------------------------------------------------------------
+# The power bench simulates the controller from the flow's final netlist.
+# A Yosys synthesis of the RTL into the same cells can stand in, with
+# CONTROLLER_NETLIST=$(BUILD)/synth/brasa_sar.v, but it uses other cells,
+# so the power bench's cell list must then change with it. The subcircuit
+# is always rewritten, so it never lags the netlist named.
+
+HD_KIT             := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY         := $(HD_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE           := $(HD_KIT)/spice/sky130_fd_sc_hd.spice
+CONTROLLER_NETLIST ?= $(BUILD)/flow/brasa_sar.v
+CONTROLLER_SPICE   := $(BUILD)/power/brasa_sar.spice
+CONTROLLER_PORTS   := clk rst_n cmp track eq cmpclk up[8:0] dn[8:0] dout[9:0] done
+NOT_USED           := -dont_use *lpflow* -dont_use *probe*
+
+.PHONY: synth controller-spice
+synth: $(BUILD)/synth/brasa_sar.v
+
+$(BUILD)/synth/brasa_sar.v: rtl/brasa_sar.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -p "read_slang $<; synth -top brasa_sar -flatten; \
+	    dfflibmap -liberty $(HD_LIBERTY) $(NOT_USED); abc -liberty $(HD_LIBERTY) $(NOT_USED); \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean -purge; tee -o $(@D)/stat.txt stat -liberty $(HD_LIBERTY); write_verilog -noattr -noexpr $@"
+
+controller-spice: $(CONTROLLER_NETLIST)
+	python3 scripts/verilog_to_spice.py $(CONTROLLER_NETLIST) --top brasa_sar \
+	    --cells $(HD_SPICE) --liberty $(HD_LIBERTY) --ports "$(CONTROLLER_PORTS)" \
+	    --bench-cells benches/power.toml power -o $(CONTROLLER_SPICE)
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion signoff drift-span weights-mismatch crossings
+.PHONY: cosim test logic-test python-packages conversion power power-tight signoff drift-span weights-mismatch crossings
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
 python-packages:
 	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 
 logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 	@mkdir -p $(BUILD)/logic
@@ -117,16 +150,24 @@ logic-test: rtl/brasa_sar.sv tests/logic/brasa_sar_tb.sv
 	vvp -n $(BUILD)/logic/brasa_sar_tb.vvp | tee $(BUILD)/logic/brasa_sar_tb.log
 	grep -q "logic failures = 0" $(BUILD)/logic/brasa_sar_tb.log
 
-# One converter at typical, six conversions, and their codes. The power
-# rows of that bench stay open until the controller's own power is
-# simulated, so signoff's exit code is not the test here; the end line of
-# the record is.
-CONVERSION_LOG := $(BUILD)/signoff/brasa.sim.power/spec/power/tt/conversions.log
-
+# One converter at typical from a supply ramp, with the controller in
+# d_cosim, and the first and settled codes at two inputs.
 conversion: netlist cosim layout
-	-signoff sim signoff/brasa.toml power --corner tt
-	grep -q "^end conversions" $(CONVERSION_LOG)
-	cat $(CONVERSION_LOG)
+	signoff sim signoff/brasa.toml startup --corner tt -j 1 | tee $(BUILD)/conversion.log
+	grep -q "first_code_high=" $(BUILD)/conversion.log
+
+# Whole-macro power with the controller on transistors from the flow's
+# netlist, and the same at tenfold tighter reltol and maximum step. Too
+# long for CI; their figures go into the design notes.
+POWER_RUN_DIR := $(BUILD)/power_run
+
+power: netlist layout controller-spice
+	signoff sim benches/power.toml power --corner tt -j 1 --out $(POWER_RUN_DIR)
+	cat $(POWER_RUN_DIR)/spec/power/tt/post.log
+
+power-tight: netlist layout controller-spice
+	signoff sim benches/power.toml power --corner tt -j 1 --at tightening=10 --out $(BUILD)/power_tight
+	cat $(BUILD)/power_tight/spec/power/tt_tightening_10.0/post.log
 
 # Drift of a part trimmed far into its span: the drift procedure on two
 # mismatch samples with three comparator sigmas (9.3 mV, from the
@@ -154,6 +195,27 @@ signoff: netlist cosim layout
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+# From a sign-off run folder (its spec/values.csv and bench folders), with
+# the power bench's folder from another run if POWER_RUN is given. The
+# labels name the runs on the plots. SPECTRUM_RECORD, a system bench
+# record of codes, adds the model's spectrum.
+
+DATASHEET_RUN   ?= $(BUILD)/signoff/brasa
+DATASHEET_LABEL ?= sign-off run
+POWER_RUN       ?= $(DATASHEET_RUN)
+POWER_LABEL     ?= $(DATASHEET_LABEL)
+SPECTRUM_RECORD ?=
+SPECTRUM_LABEL  ?= system run
+
+.PHONY: datasheet-plots
+datasheet-plots: python-packages
+	python3 scripts/plot_datasheet.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
+	    --power-run $(POWER_RUN) --power-label "$(POWER_LABEL)" \
+	    $(if $(SPECTRUM_RECORD),--spectrum $(SPECTRUM_RECORD) --spectrum-label "$(SPECTRUM_LABEL)") --out doc
 
 # ----------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

@@ -116,6 +116,48 @@ release it 214 ns after a falling edge (2 us), and the controller benches
 rising edge of the bench clock, and now releases it at 25.5 us, 143 ns
 after a falling edge.
 
+1.10 Power bench over its time
+------------------------------
+
+The power bench ran the controller in d_cosim, which counts no logic
+power, and printed 2.28 uW for the analog blocks alone. It now simulates
+the controller at transistor level from its gate-level netlist, which
+``scripts/verilog_to_spice.py`` turns into a subcircuit of kit cells.
+
+Before the flow's netlist was built, a Yosys synthesis of the same RTL
+stood in (151 cells, 1921 MOSFETs). Averaged over four conversions it
+gave 4.31 uW at tt, 3.23 uW from VDD and 1.08 uW from VREF, code 646 at
+every conversion for 0.3 V differential input (S+X, ``signoff sim
+signoff/brasa.toml power --corner tt`` on 2026-12-25, run P1). That run
+took 1046 s of one core for 52 us, against the ten minutes planned. The
+four conversions gave 4.309, 4.306, 4.303 and 4.303 uW each, so the bench
+now averages two and stops at 32 us.
+
+The flow's final netlist (210 cells, 3015 MOSFETs, with a clock tree of
+nine clkbuf_16 and 33 clkdlybuf4s15_1 hold buffers) did not finish the
+32 us in the 30 minutes that a deck may take, nor did its tenfold tighter
+run. The controller alone, in a deck of its own with a square wave for the
+comparator output and reset released at 1 us, shows why. From the flow's
+netlist it took 181 s of analysis and 1891 time points for 6 us, and drew
+4.30 uW between 2 and 6 us. From the Yosys netlist it took 75 s and 1293
+time points, and drew 1.69 uW. The flow's clock tree and hold buffers
+cost 2.5 times the power and 2.4 times the CPU time. Both runs were made
+once, outside the benches, with the kit's full cell library included. The
+bench therefore runs outside CI (``make power``, ``benches/power.toml``,
+60 minutes allowed), the converter's sign-off has no power bench, and the
+power row stays pending until a faster bench or a leaner clock tree
+brings it back inside CI.
+
+1.11 Listed cells that the deck did not use
+-------------------------------------------
+
+With the cells of both the flow's netlist and the Yosys stand-in in the
+power bench's cell list, signoff refused the run ("the deck of bench
+power does not instantiate ..."). The list now holds only the cells of
+the flow's netlist and of the converter core. ``make controller-spice``
+fails with the missing names when the netlist uses a cell that the list
+lacks, so a change of the flow's cells shows before a run.
+
 2. Comparator
 =============
 
