@@ -10,6 +10,10 @@ cores=${FLOW_CORES:-2}
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
 
+# The stock flow's makefile is not safe to run in parallel, so it must not
+# inherit the job slots of a make that calls this script with -j.
+unset MAKEFLAGS MFLAGS
+
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" BRASA_ROOT="$root"
       WORK_HOME="$out/orfs" NUM_CORES="$cores")
 results=$out/orfs/results/sky130hd/brasa_sar/base
