@@ -407,7 +407,12 @@ plates fell by 94 uV over 6.5 us and their difference moved by 0.0003 LSB.
 The pattern matches note 2.5, a top-plate load whose capacitance depends on
 the top-plate voltage, so that the MSB move sees another capacitance than
 the late ones, and the input pair's threshold is lowest at ff_hot. The
-cause is not confirmed yet.
+cause is not confirmed yet. The reference lift of note 5.5 is a likely
+one: it is largest at ff_hot (6.97 mV against 2.91 mV at tt), and the
+difference of the two sides' capacitance on VREF that carries it changes
+sign with the MSB decision, so its error changes sign across midscale. No
+run has yet isolated it, for example with VREF decoupled inside the
+macro.
 
 3. DAC
 ======

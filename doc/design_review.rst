@@ -7,7 +7,8 @@ no simulation. Each finding below keeps its failing case, its severity, the
 fix that the design carries, and the test or run that covers it. Rows C1 to
 C4 come from a second reading of the plan, rows D1 to D7 from a review
 of the first whole converter, which ran its benches and cases beyond them,
-and rows D8 to D10 from runs of the drawn array and of the power-up. A cover marked *pending* names a
+rows D8 to D10 from runs of the drawn array and of the power-up, and rows
+E1 to E5 from the model, the controller's flow and the whole-macro power. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -225,4 +226,43 @@ The findings and their covers are listed in the following table.
        the ramp (design note 4.13).
      - Locked row ``startup`` at every corner; the stage runner's error
        scan.
+   * - E1
+     - At +450 LSB the model read 985 against the transistors' 983,
+       because the comparator's kick at each evaluation lifts VREF (500
+       Ohm, no decoupling) by 4.5 mV, and that lift reaches the two top
+       plates through capacitances on VREF that differ with the DAC's
+       state.
+     - serious
+     - The model carries the reference lift, taken from the top-plate
+       deck at each corner (design note 5.5). The converter is unchanged;
+       the telemetry row's endpoint line hides the error.
+     - Locked row ``agreement`` at tt.
+   * - E2
+     - The whole-macro power bench with the controller from the flow's
+       netlist does not finish in the 30 minutes that a deck may take;
+       the flow's clock tree and hold buffers cost 2.5 times the power and
+       2.4 times the CPU of a Yosys netlist.
+     - serious
+     - The bench runs outside CI (``make power``).
+     - *pending*: locked row ``power`` (design note 1.10).
+   * - E3
+     - No check times the enable of each strobe gate (CMPCLK, EQ) against
+       CLK at the gate, because OpenSTA infers no gating check on a gate
+       that drives a port.
+     - minor
+     - The ports are timed as clock used as data, and the enable paths
+       are false (design note 1.7).
+     - *pending*: ``strobe_gating``.
+   * - E4
+     - The kit's Liberty corners stop at 100 C and at 1.60 and 1.95 V.
+     - minor
+     - None available: the flow times ss_n40C_1v60 and ff_n40C_1v95.
+     - *pending*: ``flow_temperature``.
+   * - E5
+     - The startup bench released reset at a rising clock edge, inside
+       the controller's recovery window.
+     - minor
+     - Release at 25.5 us, in the low half of the clock (design note
+       1.9).
+     - Locked row ``startup``; the flow's reset constraint.
 
