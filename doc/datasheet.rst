@@ -314,9 +314,9 @@ for the others. An empty cell is a corner at which the row is not run.
      - X
      - missed
    * - Supply and reference power at 100 kS/s, controller from the
-       flow's netlist (section 7)
+       flow's netlist (section 7, run P2, no tighter run yet)
      - at most 12 uW
-     - not yet measured
+     - 6.89 uW
      -
      -
      - S+X
@@ -391,10 +391,9 @@ through 1 kOhm, the supply through 1 Ohm and the reference through
 500 Ohm. The input is held at 0.3 V differential about 0.6 V and TRIM at
 00000, and each DOUT and DONE pin carries 5 fF.
 
-The bench has not yet given a figure with the controller from the flow's
-final netlist, because that run does not finish within the time that a
-bench may take (design note 1.7). The figures that exist are shown in the
-following table, each with its netlist and run.
+With the controller from the flow's final netlist the bench took 2536 s
+of one core, far beyond what CI can give it (design note 1.7). The
+figures are shown in the following table, each with its netlist and run.
 
 .. list-table::
    :header-rows: 1
@@ -405,11 +404,13 @@ following table, each with its netlist and run.
      - VREF
      - Total
      - Mark
-   * - Controller from the flow's final netlist, limit 12 uW (6 uW
-       stretch)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+   * - Run P2: controller from the flow's final netlist (branch logic,
+       commit 4bf71e5), two conversions, reltol 1e-4 (``signoff sim
+       signoff/brasa.toml power --corner tt`` on 2026-12-25), limit
+       12 uW, stretch 6 uW
+     - 5.81 uW
+     - 1.08 uW
+     - 6.89 uW
      - S+X
    * - Run P1: controller from a Yosys synthesis of the same RTL into
        the same cells, four conversions, reltol 1e-4 (``signoff sim
@@ -426,8 +427,8 @@ following table, each with its netlist and run.
      - S+X
 
 No tenfold tighter run of the power bench has finished yet, so none of
-these figures is signed off. Run P1 read code 646 at each of its five
-conversions. The split of run P1 is plotted below, made by ``make
+these figures is signed off. Runs P1 and P2 read code 646 at every
+conversion. The split of run P1 is plotted below, made by ``make
 datasheet-plots`` from that run.
 
 .. image:: brasa_power_split.png

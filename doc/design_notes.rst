@@ -89,7 +89,10 @@ now averages two and stops at 32 us.
 The flow's final netlist (210 cells, 3015 MOSFETs, with a clock tree of
 nine clkbuf_16 and 33 clkdlybuf4s15_1 hold buffers) did not finish the
 32 us in the 30 minutes that a deck may take, nor did its tenfold tighter
-run. The controller alone, in a deck of its own with a square wave for the
+run. With 60 minutes it gave 6.89 uW, 5.81 uW from VDD and 1.08 uW from
+VREF, code 646 at each conversion, in 2536 s of one core on a loaded
+machine (run P2, 2026-12-25). That meets the 12 uW row and misses the
+6 uW stretch, and counts only once a tenfold tighter run agrees. The controller alone, in a deck of its own with a square wave for the
 comparator output and reset released at 1 us, shows why. From the flow's
 netlist it took 181 s of analysis and 1891 time points for 6 us, and drew
 4.30 uW between 2 and 6 us. From the Yosys netlist it took 75 s and 1293

@@ -32,8 +32,7 @@ DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
 through d_cosim. The power row alone comes from a later run of the power
 bench, `signoff sim signoff/brasa.toml power --corner tt` on 2026-12-25,
-with the controller at transistor level from a Yosys synthesis of its
-RTL into kit cells. The converter benches run at reltol 1e-4, where the
+with the controller at transistor level from the flow's final netlist. The converter benches run at reltol 1e-4, where the
 convergence row shows that tenfold tighter settings leave the codes
 unchanged. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). The first rows
@@ -54,7 +53,7 @@ the project's own.
 | Least switch gate-source voltage, share of VDD | at least 0.85 | 0.908 | 0.901 | 0.895 | met |
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | void | void | 0 LSB | open: d_cosim loses a step during the ramp |
-| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 4.31 uW with a Yosys netlist of the controller | | | open: the flow's netlist does not finish in time (design note 1.7) |
+| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 6.89 uW, flow's netlist | | | open: no tenfold tighter run yet, 2536 s of CPU (design note 1.7) |
 | Model SNDR, agreement, logic bench, reset test, flow | | | | | not built |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
@@ -131,8 +130,8 @@ the earlier tree on 2026-12-25: 137 s of CPU for its reset and seven
 conversions, operating point and netlist parsing included). The
 convergence bench's tenfold tighter stage takes about 2.8 times as long.
 With the controller on transistors the power bench took 1046 s of one
-core for 52 us with the Yosys netlist, and did not finish its 32 us in
-30 minutes with the flow's netlist (design note 1.7).
+core for 52 us with the Yosys netlist, and 2536 s for its 32 us with the
+flow's netlist (design note 1.7).
 
 The whole of `.ci/run` took 1891 s (31.5 min) of wall time on 8 cores in
 a fresh clone with an empty HOME on 2026-12-25, just over the 30 minutes
