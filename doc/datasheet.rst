@@ -428,7 +428,7 @@ figures are shown in the following table, each with its netlist and run.
 
 No tenfold tighter run of the power bench has finished yet, so none of
 these figures is signed off. Runs P1 and P2 read code 646 at every
-conversion. The split of run P1 is plotted below, made by ``make
+conversion. The split of run P2 is plotted below, made by ``make
 datasheet-plots`` from that run.
 
 .. image:: brasa_power_split.png
