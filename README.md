@@ -31,9 +31,9 @@ that `.ci/run` made in a fresh clone on 2026-12-25 (commit 3459ec9). The
 DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
 through d_cosim. The power row alone comes from a later run of the
-whole-macro power bench on 2026-12-25, outside CI, with the controller at
-transistor level from a Yosys synthesis of its RTL into kit cells (design
-note 1.10). The converter benches run at reltol 1e-4, where the
+whole-macro power bench on 2026-12-25, outside CI (`make power`), with the
+controller at transistor level from the flow's final netlist (design note
+1.10). The converter benches run at reltol 1e-4, where the
 convergence row shows that tenfold tighter settings leave the codes
 unchanged. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). The first rows
@@ -54,7 +54,7 @@ the project's own.
 | Least switch gate-source voltage, share of VDD | at least 0.85 | 0.908 | 0.901 | 0.895 | met |
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 4.31 uW with a Yosys netlist of the controller, outside CI | | | open: with the flow's netlist the bench does not finish in CI time (design note 1.10) |
+| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 6.89 uW, flow's netlist, outside CI | | | open: no tenfold tighter run yet, and 2536 s of CPU keep it outside CI (design note 1.10) |
 | Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.5 dB | met |
 | Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
@@ -166,8 +166,8 @@ the earlier tree on 2026-12-25: 137 s of CPU for its reset and seven
 conversions, operating point and netlist parsing included). The
 convergence bench's tenfold tighter stage takes about 2.8 times as long.
 With the controller on transistors the power bench took 1046 s of one
-core for 52 us with the Yosys netlist, and did not finish its 32 us in
-30 minutes with the flow's netlist (design note 1.10).
+core for 52 us with the Yosys netlist, and 2536 s for its 32 us with the
+flow's netlist (design note 1.10).
 
 `make flow` took 85 to 115 s of wall time and 110 to 160 s of CPU on two
 cores in three runs on 2026-12-25, both corners' timing included. The controller bench and the
