@@ -405,7 +405,7 @@ following table, each with its netlist and run.
      - VREF
      - Total
      - Mark
-   * - Run P2: controller from the flow's final netlist (branch logic,
+   * - Run P2: controller from the flow's final netlist (flow at
        commit 4bf71e5), two conversions, reltol 1e-4 (``signoff sim
        signoff/brasa.toml power --corner tt`` on 2026-12-25), limit
        12 uW, stretch 6 uW
