@@ -43,12 +43,13 @@ it, as shown in the following table.
 
 Unless a row says otherwise, the figures come from the sign-off run
 ``signoff run signoff/brasa.toml`` made by ``.ci/run`` in a fresh clone on
-2026-12-25 at commit 85d1291 (run A). Converter figures are taken at
+2026-12-25 at commit fae0c04 (run B). Run A is the sign-off run of the
+same kind at commit 85d1291, on the first drawn array. Converter figures are taken at
 reltol 1e-4, where tenfold tighter settings leave every code unchanged
 (row ``convergence``). In that run the controller runs in Icarus through
 d_cosim, beside the analog blocks on transistors. The power figures of
-section 7 come from the power bench with the controller at transistor
-level (run P1, section 7).
+section 7 come from the whole-macro power bench with the controller at
+transistor level, which runs outside CI (runs P1 and P2, section 7).
 
 2. Block diagram
 ================
@@ -175,19 +176,19 @@ for the others. An empty cell is a corner at which the row is not run.
      - at most 3 LSB, 1 LSB at tt
      - 0.008 LSB
      - 0.008 LSB
-     - 1.007 LSB
+     - 1.006 LSB
      - S+X
      - met
    * - Gain error, line through the two outermost codes
      - reported
-     - 2.12 %
-     - 2.11 %
-     - 1.99 %
+     - 4.78 %
+     - 4.20 %
+     - 5.64 %
      - S+X
      - reported
    * - Telemetry error at 0.5 V and 0.7 V input common mode
      - at most 1 LSB
-     - 0.007, 0.008 LSB
+     - 0.008, 0.008 LSB
      -
      -
      - S+X
@@ -208,7 +209,7 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Offset after trim, 3 mismatch samples, 27 C
      - within 1 LSB
-     - -0.70 to 0.10 LSB
+     - -0.66 to 0.13 LSB
      -
      -
      - S+X
@@ -222,7 +223,7 @@ for the others. An empty cell is a corner at which the row is not run.
      - reported
    * - Offset at -40 C and 125 C after the 27 C trim
      - within 5 LSB
-     - -0.98 to 0.21 LSB
+     - -0.97 to 0.21 LSB
      -
      -
      - S+X
@@ -230,19 +231,12 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Full-scale step error at the end of track
      - at most 0.5 LSB
      -
-     - 0.155 LSB
+     - 0.156 LSB
      -
      - S+X
      - met
    * - First conversion after power-up against the settled code,
        reset held through the supply ramp
-     - at most 1 LSB
-     - void
-     - void
-     - 0 LSB
-     - S+X
-     - open
-   * - The same with the clock started after the ramp
      - at most 1 LSB
      - 0 LSB
      - 0 LSB
@@ -301,18 +295,18 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Unit capacitor of the DAC array
      - at most 10 fF
-     - 7.88 fF
-     - 9.54 fF
-     - 6.46 fF
+     - 7.82 fF
+     - 9.47 fF
+     - 6.39 fF
      - X
      - met
    * - Worst weight error of a switched capacitor
      - at most 0.02 LSB
-     - 0.080 LSB
-     - 0.063 LSB
-     - 0.097 LSB
+     - 0.011 LSB
+     - 0.009 LSB
+     - 0.013 LSB
      - X
-     - missed
+     - met
    * - Supply and reference power at 100 kS/s, controller from the
        flow's netlist (section 7, run P2, no tighter run yet)
      - at most 12 uW
@@ -321,38 +315,35 @@ for the others. An empty cell is a corner at which the row is not run.
      -
      - S+X
      - open
-   * - SNDR, 10 kHz at -1 dBFS
-     - at least 56 dB
-     - not yet measured
-     - not yet measured
-     - not yet measured
+   * - SNDR, 10 kHz at -1 dBFS, 4096 points
+     - at least 56 dB (59 dB stretch)
+     - 61.0 dB
+     - 61.2 dB
+     - 60.5 dB
      - M
-     - open
+     - met
    * - Model against transistors, 8 telemetry inputs
      - within 1 LSB
-     - not yet measured
+     - 0 LSB
      -
      -
-     - M
-     - open
+     - M and S+X
+     - met
 
-The model's rows wait for its system bench, and so do the plots of its
-transfer error, DNL and SNDR spectrum. ``make datasheet-plots`` already
-plots the spectrum from a system bench record of codes (one a line), but
-no record has been made, and the transfer error and DNL have no record
-format yet, so they are not plotted.
+The model's rows come from the system and agreement benches of run B.
+The model takes its weights, parasitic, offset, trim step, track settling
+and reference lift from block circuits at the same corner, and its
+comparator noise from a .noise estimate (191 uV rms at tt, 117 uV at
+ss_cold, 313 uV at ff_hot), because ngspice has no periodic noise
+analysis and its devices are silent in transient. The model is described
+in ``doc/brasa_model.rst``. No plot of the transfer error, DNL or SNDR
+spectrum is made yet.
 
 At ff_hot the telemetry error comes from a step of about 2 LSB across
-midscale, whose cause is not yet confirmed. The oxide row misses its limit
-by 0.16 % of VDD at most, from chains of switching kicks at the logic
-edges. The weight errors of run A belong to the first drawn array, and the
-paired-column array that replaced it gave 0.0109, 0.0092 and 0.0127 LSB in
-``signoff sim signoff/brasa.toml dac`` runs at each corner on 2026-12-25,
-which are outside run A. The power-up runs of run A at tt and ss_cold
-were void because the co-simulation logged "XSPICE time is behind vtime"
-during the ramp. With EQ held high under reset and the paired-column array
-they ran clean at all three corners in ``signoff sim signoff/brasa.toml
-startup`` runs on 2026-12-25 (0 LSB at each, S+X), also outside run A.
+midscale, whose cause is not yet confirmed (design note 2.10). The oxide
+row misses its limit by 0.16 % of VDD at most, from chains of switching
+kicks at the logic edges. The gain error grew from about 2 % to about 5 %
+with the shields that balance the array's weights (design note 3.6).
 
 6. Trim procedure
 =================
@@ -441,7 +432,7 @@ The DAC unit array is the one block drawn so far. It holds one side's 512
 units, drawn 1.75 x 1.75 um, in 16 rows of 32 inside a ring of 100 dummy
 units, with every capacitor of two units or more in point-symmetric pairs
 about the centre. The cell is 169.6 x 76.3 um. ``signoff run
-signoff/brasa_array.toml`` in the same CI run as run A ended SIGNOFF PASS,
+signoff/brasa_array.toml`` in the same CI run as run B ended SIGNOFF PASS,
 with the results shown in the following table (X).
 
 .. list-table::
@@ -462,6 +453,7 @@ with the results shown in the following table (X).
      - caught by LVS
 
 The array's own datasheet is ``doc/brasa_cdac_array.rst``. The front end,
-the comparator, the drivers and the controller are not drawn yet, so
-every figure outside this section that involves them comes from their
-schematics.
+the comparator and the drivers are not drawn yet, so every figure outside
+this section that involves them comes from their schematics. The
+controller is placed and routed by the stock OpenROAD flow (``make
+flow``), but its layout is not yet part of the macro.

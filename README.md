@@ -27,7 +27,7 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-25 (commit 3459ec9). The
+that `.ci/run` made in a fresh clone on 2026-12-25 (commit fae0c04). The
 DAC unit array is simulated from its extracted layout (capacitance only),
 every other block from its schematic, and the controller runs in Icarus
 through d_cosim. The power row alone comes from a later run of the
@@ -74,9 +74,8 @@ the project's own.
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.09 ns | | | met (no corner) |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.233 ns | | | met (no corner) |
 
-The two model rows come from `signoff sim signoff/brasa.toml system` at
-each corner and `signoff sim signoff/brasa.toml agreement --corner tt` on
-2026-12-25, outside the CI run. The model takes its parameters from the
+The two model rows come from the system and agreement benches of the same
+sign-off run. The model takes its parameters from the
 block circuits at the same corner, with the extracted array (see
 `doc/brasa_model.rst`). The comparator noise in them is an estimate from
 .noise, because ngspice has no periodic noise analysis. The model carries
@@ -89,9 +88,8 @@ which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match, and the planted layout
 fault caught by LVS. Its datasheet is `doc/brasa_cdac_array.rst`.
 
-The controller rows come from `signoff sim signoff/brasa.toml logic`,
-`reset` and `flow` on 2026-12-25, outside a whole sign-off run. The
-logic bench closes the loop through the converter model in its ideal mode
+The controller rows come from the logic, reset and flow benches of the
+same sign-off run. The logic bench closes the loop through the converter model in its ideal mode
 (83 conversions), the reset test runs the controller alone in Icarus, and
 the flow rows are OpenSTA's on the routed layout of `make flow` with the
 platform's extracted wiring, at ss_n40C_1v60 and ff_n40C_1v95 (design note
@@ -180,12 +178,15 @@ circuits, and the agreement bench 29 min of CPU at tt (15 min of wall
 time on two threads), most of it in the telemetry procedure and the three
 offset searches on transistors.
 
-The whole of `.ci/run` took 1861 s (31.0 min) of wall time on 8 cores in
-a fresh clone with an empty HOME on 2026-12-25 (commit 3459ec9), just over
+The whole of `.ci/run` took 3089 s (51.5 min) of wall time on 8 cores in
+a fresh clone with an empty HOME on 2026-12-25 (commit fae0c04), well over
 the 30 minutes that CI aims at. The sign-off run of the converter took
-1678 s of it. Its longest runs are the five telemetry runs (720 to 824 s
-each) and the two convergence runs (about 665 s each, two threads), and it
-starts the two common-mode telemetry runs after every other run.
+2756 s of it, against 1678 s at commit 3459ec9 before the model, the
+agreement bench and the controller's benches came in. The agreement bench
+alone takes about 29 min of CPU on two threads, and the sign-off starts
+it, the two common-mode telemetry runs and the two convergence runs late,
+so they set the end of the run. Bringing CI back to 30 minutes is open
+work.
 
 ## 4. Layout of the project
 
