@@ -190,7 +190,7 @@ weights-mismatch: netlist layout
 	python3 measure/weight_table.py $(WEIGHT_RUNS)/spec/dac > $(WEIGHT_RUNS)/weights.md
 	cat $(WEIGHT_RUNS)/weights.md
 
-signoff: netlist cosim layout
+signoff: netlist cosim layout flow
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
