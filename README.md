@@ -55,8 +55,13 @@ the project's own.
 | Greatest front-end oxide voltage, share of VDD | at most 1 | 1.0014 | 1.0016 | 1.0006 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW | 6.89 uW, flow's netlist, outside CI | | | open: no tenfold tighter run yet, and 2536 s of CPU keep it outside CI (design note 1.10) |
-| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB | 61.0 dB | 61.2 dB | 60.5 dB | met |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB (59 dB stretch) | 61.0 dB | 61.2 dB | 60.5 dB | met, stretch met |
 | Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
+| Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
+| Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
+| Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.09 ns | | | met (no corner) |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.233 ns | | | met (no corner) |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
@@ -68,11 +73,6 @@ the project's own.
 | Codes that move at tenfold tighter settings, 0.7 V common mode | none | 0 | 0 | | met |
 | Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.008 and 0.008 LSB | | | met |
 | Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.011 LSB | 0.009 LSB | 0.013 LSB | met |
-| Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
-| Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
-| Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
-| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.09 ns | | | met (no corner) |
-| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.233 ns | | | met (no corner) |
 
 The two model rows come from the system and agreement benches of the same
 sign-off run. The model takes its parameters from the
