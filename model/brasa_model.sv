@@ -168,44 +168,27 @@ module brasa_model #(parameter string PARAMETERS = "") (
   // ----------------------------------------------------------------------
 
   // Top-plate voltage change from the bottom plates' moves since the
-  // sample. DN pulls the P side's A half down and the N side's B half up,
-  // UP the reverse; UP[0] raises the P side's unit, DN[0] the N side's.
-  function automatic real move_p(logic [8:0] up_now, logic [8:0] dn_now);
+  // sample, for the P side. DN pulls the P side's A halves down and UP
+  // raises its B halves and its unit. The N side is the same with UP and
+  // DN exchanged, so it is move(dn, up).
+  function automatic real move(logic [8:0] raising, logic [8:0] lowering);
     real charge;
     charge = 0.0;
     for (int bit_position = 1; bit_position <= 8; bit_position++)
-      charge = charge - capacitance_a[bit_position] * vref * dn_now[bit_position]
-                      + capacitance_b[bit_position] * vref * up_now[bit_position];
-    charge = charge + capacitance_unit * vref * up_now[0];
+      charge = charge - capacitance_a[bit_position] * vref * lowering[bit_position]
+                      + capacitance_b[bit_position] * vref * raising[bit_position];
+    charge = charge + capacitance_unit * vref * raising[0];
     return charge / capacitance_total;
   endfunction
 
-  function automatic real move_n(logic [8:0] up_now, logic [8:0] dn_now);
-    real charge;
-    charge = 0.0;
-    for (int bit_position = 1; bit_position <= 8; bit_position++)
-      charge = charge - capacitance_a[bit_position] * vref * up_now[bit_position]
-                      + capacitance_b[bit_position] * vref * dn_now[bit_position];
-    charge = charge + capacitance_unit * vref * dn_now[0];
-    return charge / capacitance_total;
-  endfunction
-
-  // Capacitance from each top plate to bottom plates held at VREF
-  function automatic real on_reference_p(logic [8:0] up_now, logic [8:0] dn_now);
+  // Capacitance from a top plate to bottom plates held at VREF, called
+  // as move() is
+  function automatic real on_reference(logic [8:0] raising, logic [8:0] lowering);
     real capacitance;
-    capacitance = capacitance_unit * up_now[0];
+    capacitance = capacitance_unit * raising[0];
     for (int bit_position = 1; bit_position <= 8; bit_position++)
-      capacitance = capacitance + capacitance_a[bit_position] * !dn_now[bit_position]
-                                + capacitance_b[bit_position] * up_now[bit_position];
-    return capacitance;
-  endfunction
-
-  function automatic real on_reference_n(logic [8:0] up_now, logic [8:0] dn_now);
-    real capacitance;
-    capacitance = capacitance_unit * dn_now[0];
-    for (int bit_position = 1; bit_position <= 8; bit_position++)
-      capacitance = capacitance + capacitance_a[bit_position] * !up_now[bit_position]
-                                + capacitance_b[bit_position] * dn_now[bit_position];
+      capacitance = capacitance + capacitance_a[bit_position] * !lowering[bit_position]
+                                + capacitance_b[bit_position] * raising[bit_position];
     return capacitance;
   endfunction
 
@@ -241,15 +224,15 @@ module brasa_model #(parameter string PARAMETERS = "") (
   // sides have the same capacitance.
   always @(posedge eq) begin
     real middle;
-    middle    = (sampled_p + move_p(up, dn) + sampled_n + move_n(up, dn)) / 2.0;
-    sampled_p = middle - move_p(up, dn);
-    sampled_n = middle - move_n(up, dn);
+    middle    = (sampled_p + move(up, dn) + sampled_n + move(dn, up)) / 2.0;
+    sampled_p = middle - move(up, dn);
+    sampled_n = middle - move(dn, up);
   end
 
   always @(posedge track) begin
     track_start_time = $realtime;
-    start_p          = sampled_p + move_p(up, dn);
-    start_n          = sampled_n + move_n(up, dn);
+    start_p          = sampled_p + move(up, dn);
+    start_n          = sampled_n + move(dn, up);
     input_start_p    = vinp;
     input_start_n    = vinn;
   end
@@ -288,7 +271,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
   // lift reaches each top plate through its capacitance on VREF, so the
   // two sides differ by the imbalance of the DAC's state.
   function automatic real reference_kick(logic [8:0] up_now, logic [8:0] dn_now);
-    return reference_lift * (on_reference_p(up_now, dn_now) - on_reference_n(up_now, dn_now)) / capacitance_total;
+    return reference_lift * (on_reference(up_now, dn_now) - on_reference(dn_now, up_now)) / capacitance_total;
   endfunction
 
   // One draw a decision from the seeded normal sequence, in millionths
@@ -299,7 +282,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
     real noise;
     draw       = $dist_normal(noise_seed, 0, 1000000);
     noise      = comparator_noise * draw * 1.0e-6;
-    difference = (sampled_p + move_p(up, dn)) - (sampled_n + move_n(up, dn)) + reference_kick(up, dn);
+    difference = (sampled_p + move(up, dn)) - (sampled_n + move(dn, up)) + reference_kick(up, dn);
     cmp <= difference + noise > trip_point(trim);
   end
 
