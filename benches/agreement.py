@@ -3,15 +3,12 @@
 # agreement.py    Model against transistors on the telemetry inputs
 # ----------------------------------------------------------------------
 
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from converter_stage import measure, run_stage
 import system
 
-ROOT = Path(__file__).resolve().parents[1]
 TELEMETRY, OFFSET = 0, 3
 
 # trim codes whose 511 to 512 transition is compared, 0 first
@@ -56,16 +53,9 @@ def model_offset(place, parameters, name, code):
     benches' own tester procedure."""
     folder = place / f"model_offset_{name}"
     folder.mkdir(exist_ok=True)
-    simulation = folder / "tester.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), f'-DBRASA_PARAMETERS="{parameters}"',
-                           f"-Pbrasa_model_tester_tb.MODE={OFFSET}", f"-Pbrasa_model_tester_tb.ARGUMENT={code}",
-                           *(str(ROOT / source) for source in TESTER_SOURCES)], capture_output=True, text=True)
-    if done.returncode != 0 or done.stdout.strip() or done.stderr.strip():
-        raise system.BenchError(f"iverilog: {(done.stdout + done.stderr).strip()}")
-    done = subprocess.run(["vvp", "-n", str(simulation)], cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise system.BenchError(f"the model's offset run failed, see {folder}/model.log")
+    system.simulate_model(folder, "tester", parameters, TESTER_SOURCES,
+                          compile_options=[f"-Pbrasa_model_tester_tb.MODE={OFFSET}",
+                                           f"-Pbrasa_model_tester_tb.ARGUMENT={code}"])
     return measure.offset_and_spread(measure.read_records(folder / "conversions.log"), "after")[0]
 
 

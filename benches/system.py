@@ -210,17 +210,18 @@ def parameter_text(capacitance, total, track_tau, trip, noise, lift):
 # Model run
 # ----------------------------------------------------------------------
 
-def run_model(place, parameters, *plusargs):
-    """Controller and model in Icarus: trim search at zero input, then the
-    record. Returns the record's path and the trim code found."""
-    simulation = place / "system.vvp"
+def simulate_model(place, name, parameters, sources, compile_options=(), run_options=()):
+    """Compile sources around the model with its parameter file in Icarus,
+    run them in place and return what the run printed. Any compiler
+    message, a failed run or a line naming an error, a fatal or a warning
+    fails."""
+    simulation = place / f"{name}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), f'-DBRASA_PARAMETERS="{parameters}"',
-                           *(str(ROOT / source) for source in MODEL_SOURCES)], capture_output=True, text=True)
+                           *compile_options, *(str(ROOT / source) for source in sources)],
+                          capture_output=True, text=True)
     if done.returncode != 0 or done.stdout.strip() or done.stderr.strip():
         raise BenchError(f"iverilog: {(done.stdout + done.stderr).strip()}")
-    record = place / "codes.txt"
-    done = subprocess.run(["vvp", "-n", str(simulation), f"+record={record}", "+search", *plusargs],
-                          cwd=place, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(simulation), *run_options], cwd=place, capture_output=True, text=True)
     (place / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the model run failed, see {place}/model.log")
@@ -228,7 +229,16 @@ def run_model(place, parameters, *plusargs):
               if re.search(r"error|fatal|warning", line, re.IGNORECASE)]
     if errors:
         raise BenchError(f"the model run logged {errors[0]}")
-    codes = re.findall(r"^trim_code = (\d+)$", done.stdout, re.MULTILINE)
+    return done.stdout
+
+
+def run_model(place, parameters, *plusargs):
+    """Controller and model in Icarus: trim search at zero input, then the
+    record. Returns the record's path and the trim code found."""
+    record = place / "codes.txt"
+    printed = simulate_model(place, "system", parameters, MODEL_SOURCES,
+                             run_options=[f"+record={record}", "+search", *plusargs])
+    codes = re.findall(r"^trim_code = (\d+)$", printed, re.MULTILINE)
     if len(codes) != 1:
         raise BenchError("the model run printed no single trim code")
     return record, int(codes[0])
