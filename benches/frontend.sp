@@ -68,31 +68,47 @@ vequalize   equalize_source 0 pwl(
 requalize   equalize_source equalize_in 1k
 xequalize   equalize_in 0 0 vdd vdd equalize  sky130_fd_sc_hd__buf_2
 
+* CMPCLK is high in the second half of cycles 2 to 11 of each
+* conversion, one pulse train for each conversion in series, and stays
+* low through the reset.
+vclock0     clock_0      0       pulse(0 {vdd} {t0 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock1     clock_1      clock_0 pulse(0 {vdd} {t1 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock2     clock_2      clock_1 pulse(0 {vdd} {t2 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock3     clock_3      clock_2 pulse(0 {vdd} {t3 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock4     clock_4      clock_3 pulse(0 {vdd} {t4 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock5     clock_5      clock_4 pulse(0 {vdd} {t5 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+vclock6     clock_source clock_5 pulse(0 {vdd} {t6 + 2.5 * period} {edge} {edge} {half - edge} {period} 10)
+rclock      clock_source clock_in   1k
+xclock_soft     clock_in 0 0 vdd vdd    soft_clock    sky130_fd_sc_hd__buf_2
+xclock_stiff    clock_in 0 0 vdd vdd    stiff_clock   sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------
-* VINP alternates 1.2, 0, 1.2, 0 V, ramps up through track 4 and down
-* through track 5, and is 1.2 V for track 6. VINN is its mirror. Steps
-* fall in the hold phase, half a conversion before the next track.
+* The input common mode runs from 0.5 to 0.7 V, so each input spans
+* -0.1 to 1.3 V. VINP alternates 1.3, -0.1, 1.3, -0.1 V, ramps up through
+* track 4 and down through track 5, and is 1.3 V for track 6. VINN is
+* its mirror. Steps fall in the hold phase, half a conversion before the
+* next track.
 
 .param ramp = {window - 50n}
 
 vinput_p    inp_source 0 pwl(
-+ 0 1.2
-+ {t1 - 5u} 1.2 {t1 - 5u + 10n} 0
-+ {t2 - 5u} 0   {t2 - 5u + 10n} 1.2
-+ {t3 - 5u} 1.2 {t3 - 5u + 10n} 0
-+ t4 0 {t4 + ramp} 1.2
-+ t5 1.2 {t5 + ramp} 0
-+ {t6 - 5u} 0   {t6 - 5u + 10n} 1.2)
++ 0 1.3
++ {t1 - 5u} 1.3  {t1 - 5u + 10n} -0.1
++ {t2 - 5u} -0.1 {t2 - 5u + 10n} 1.3
++ {t3 - 5u} 1.3  {t3 - 5u + 10n} -0.1
++ t4 -0.1 {t4 + ramp} 1.3
++ t5 1.3  {t5 + ramp} -0.1
++ {t6 - 5u} -0.1 {t6 - 5u + 10n} 1.3)
 vinput_n    inn_source 0 pwl(
-+ 0 0
-+ {t1 - 5u} 0   {t1 - 5u + 10n} 1.2
-+ {t2 - 5u} 1.2 {t2 - 5u + 10n} 0
-+ {t3 - 5u} 0   {t3 - 5u + 10n} 1.2
-+ t4 1.2 {t4 + ramp} 0
-+ t5 0 {t5 + ramp} 1.2
-+ {t6 - 5u} 1.2 {t6 - 5u + 10n} 0)
++ 0 -0.1
++ {t1 - 5u} -0.1 {t1 - 5u + 10n} 1.3
++ {t2 - 5u} 1.3  {t2 - 5u + 10n} -0.1
++ {t3 - 5u} -0.1 {t3 - 5u + 10n} 1.3
++ t4 1.3  {t4 + ramp} -0.1
++ t5 -0.1 {t5 + ramp} 1.3
++ {t6 - 5u} 1.3  {t6 - 5u + 10n} -0.1)
 
 * The soft front end sees 5 kOhm, the stiff one a near-ideal source.
 rsoft_p     inp_source  soft_vinp   5k
@@ -101,7 +117,7 @@ rstiff_p    inp_source  stiff_vinp  10
 rstiff_n    inn_source  stiff_vinn  10
 
 * ----------------------------------------------------------------------
-* Front ends and their arrays
+* Front ends, their arrays and comparators
 * ----------------------------------------------------------------------
 * Every driver input sits in its reset state, so each top plate holds
 * its sample until EQ.
@@ -130,6 +146,26 @@ xstiff_array_p  stiff_topp vref 0
 xstiff_array_n  stiff_topn vref 0
 +       low high low high low high low high low high low high low high low high high
 +       brasa_cdac
+
+* trim code 0 through the core's kit buffers
+xtrim4      low_in 0 0 vdd vdd      trim4     sky130_fd_sc_hd__buf_1
+xtrim3      low_in 0 0 vdd vdd      trim3     sky130_fd_sc_hd__buf_1
+xtrim2      low_in 0 0 vdd vdd      trim2     sky130_fd_sc_hd__buf_1
+xtrim1      low_in 0 0 vdd vdd      trim1     sky130_fd_sc_hd__buf_1
+xtrim0      low_in 0 0 vdd vdd      trim0     sky130_fd_sc_hd__buf_1
+
+xsoft_comparator    vdd 0 soft_topp soft_topn soft_clock
++       trim4 trim3 trim2 trim1 trim0 soft_decision brasa_comparator
+xstiff_comparator   vdd 0 stiff_topp stiff_topn stiff_clock
++       trim4 trim3 trim2 trim1 trim0 stiff_decision brasa_comparator
+xsoft_decision      soft_decision 0 0 vdd vdd   soft_decision_out   sky130_fd_sc_hd__buf_2
+xstiff_decision     stiff_decision 0 0 vdd vdd  stiff_decision_out  sky130_fd_sc_hd__buf_2
+
+* top-plate wiring between the blocks, the core's estimate
+csoft_top_p     soft_topp  0  15f
+csoft_top_n     soft_topn  0  15f
+cstiff_top_p    stiff_topp 0  15f
+cstiff_top_n    stiff_topn 0  15f
 
 * ----------------------------------------------------------------------
 * Measurements

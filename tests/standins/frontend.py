@@ -78,11 +78,18 @@ class FrontEnd:
 
 
 def library(soft, stiff):
-    """Stand-ins for the two front ends, the DAC arrays and the kit buffer."""
+    """Stand-ins for the two front ends, the DAC arrays, the comparators
+    and the kit buffers."""
     return "\n".join([
         f".param vdd={VDD} vref={VREF}",
+        ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X",
+        "efollow X VGND A VGND 1",
+        ".ends",
         ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
         "efollow X VGND A VGND 1",
+        ".ends",
+        ".subckt brasa_comparator VDD VSS INP INN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP",
+        "rcmp CMP VSS 1meg",
         ".ends",
         ".subckt brasa_cdac TOP VREF VSS D8A D8B D7A D7B D6A D6B D5A D5B D4A D4B D3A D3B D2A D2B D1A D1B D0",
         "carray TOP VSS 4p",
