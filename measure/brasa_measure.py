@@ -19,6 +19,7 @@ CENTRE_RESOLUTION_LSB = 1 / 4
 RECORD = re.compile(r"phase=(\w+) trim=(\d+) input=(-?\d+) code=(-?\d+) time=([\d.]+)")
 TRIM = re.compile(r"trim_code=(\d+)")
 END = re.compile(r"end conversions=(\d+)")
+STOPPED = re.compile(r"error=(.*)")
 
 
 class MeasureError(Exception):
@@ -60,6 +61,8 @@ def read_records(path):
             trim_codes.append(int(match[1]))
         elif match := END.fullmatch(line):
             ended = int(match[1])
+        elif match := STOPPED.fullmatch(line):
+            raise MeasureError(f"{path}:{number}: the tester stopped: {match[1]}")
         else:
             raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
     if ended is None:
@@ -206,6 +209,69 @@ def code_changes(first, second, phase):
     if start < 0 or inputs[start:start + len(chosen)] != chosen:
         raise MeasureError(f"the second run converted {phase} inputs that the first did not")
     return sum(one.code != other.code for one, other in zip(ones[start:], others))
+
+
+# ----------------------------------------------------------------------
+# Code widths
+# ----------------------------------------------------------------------
+
+# transitions that the tester's width search finds, by its argument bit 0
+WIDTH_TARGETS = {"midscale": [510, 511, 512, 513, 514], "quarter": [255, 256, 257, 767, 768, 769]}
+WIDTH_RESOLUTION_LSB = 1 / 16
+
+
+def monotonic(conversions):
+    """Fail where a higher input gave a lower code, or one input two codes."""
+    ordered = sorted(conversions, key=lambda item: (item.input_lsb, item.code))
+    for lower, higher in zip(ordered, ordered[1:]):
+        if higher.code < lower.code or (higher.input_lsb == lower.input_lsb and higher.code != lower.code):
+            raise MeasureError(f"non-monotonic codes: {lower.code} at {lower.input_lsb:g} LSB, "
+                               f"{higher.code} at {higher.input_lsb:g} LSB")
+
+
+def transitions(conversions, targets, resolution=WIDTH_RESOLUTION_LSB):
+    """Input in LSB at which the code first reaches each target, the middle
+    of its tightest bracket, from codes that must be monotonic."""
+    if not conversions:
+        raise MeasureError("no conversions to place transitions")
+    monotonic(conversions)
+    found = {}
+    for target in targets:
+        below = [item.input_lsb for item in conversions if item.code < target]
+        above = [item.input_lsb for item in conversions if item.code >= target]
+        if not below or not above:
+            raise MeasureError(f"the transition into code {target} is not bracketed")
+        low, high = max(below), min(above)
+        if high - low > resolution + 1e-9:
+            raise MeasureError(f"the transition into code {target} is bracketed only to {high - low:g} LSB")
+        found[target] = (low + high) / 2
+    return found
+
+
+def code_widths(found):
+    """Width in LSB of every code whose transitions in and out were found."""
+    widths = {code: found[code + 1] - found[code] for code in sorted(found) if code + 1 in found}
+    if not widths:
+        raise MeasureError("no code has both of its transitions")
+    return widths
+
+
+def narrowest(widths):
+    code = min(widths, key=widths.get)
+    return code, widths[code]
+
+
+def widest(widths):
+    code = max(widths, key=widths.get)
+    return code, widths[code]
+
+
+def width_difference(first, second):
+    """Largest magnitude of a code's width difference between two sets of
+    widths of the same codes."""
+    if not first or sorted(first) != sorted(second):
+        raise MeasureError(f"widths of codes {sorted(first)} against codes {sorted(second)}")
+    return max(abs(first[code] - second[code]) for code in first)
 
 
 # ----------------------------------------------------------------------

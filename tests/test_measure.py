@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import brasa_measure as measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-TELEMETRY, TRIM, SEARCH, OFFSET, FREE, STARTUP, CONVERGE = range(7)
+TELEMETRY, TRIM, SEARCH, OFFSET, FREE, STARTUP, CONVERGE, WIDTHS = range(8)
 
 
 def write_log(folder, lines, end=True):
@@ -298,6 +298,25 @@ def test_convergence_procedure_crosses_one_transition(tmp_path):
     assert len(inputs) == 10
     assert inputs[1] - inputs[0] == pytest.approx(1 / 8)
     assert codes == sorted(codes) and codes[-1] == codes[0] + 1
+
+
+# ----------------------------------------------------------------------
+# Code widths
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset, gain", [(-0.6, 1.03), (0.45, 0.97)])
+def test_width_search_reaches_quarter_scale_from_ideal_guesses(tmp_path, offset, gain):
+    # At 3 % gain error the quarter-scale transitions lie near 8 LSB from
+    # the ideal guesses.
+    targets = measure.WIDTH_TARGETS["quarter"]
+    (tmp_path / "guesses.txt").write_text("".join(f"{(code - 512) * 64}\n" for code in targets))
+    conversions = measure.of_phase(run_tester(tmp_path, WIDTHS, offset, gain, argument=1), "width")
+    found = measure.transitions(conversions, targets)
+    for code in targets:
+        assert found[code] == pytest.approx(offset + (code - 512) * gain, abs=1 / 16)
+    for width in measure.code_widths(found).values():
+        assert width == pytest.approx(gain, abs=1 / 8)
+    assert len(conversions) < 50
 
 
 # ----------------------------------------------------------------------

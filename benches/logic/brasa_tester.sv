@@ -29,6 +29,7 @@ module brasa_tester (
   localparam logic [2:0] FREE      = 3'd4;
   localparam logic [2:0] STARTUP   = 3'd5;
   localparam logic [2:0] CONVERGE  = 3'd6;
+  localparam logic [2:0] WIDTHS    = 3'd7;
 
   int log_file;
   int conversions;
@@ -177,11 +178,12 @@ module brasa_tester (
     convert("under", -UNITS_PER_LSB * 560, code);
   endtask
 
-  // Ten inputs an eighth of an LSB apart span more than one code at up to
-  // 12 % gain error, so one of them lies within 1/16 LSB of a transition
-  // and its late decisions see residuals near zero. Argument 0 converts
-  // all ten; 16 + N converts only inputs N and N + 1, the pair on either
-  // side of the code step that a run of all ten found.
+  // Ten inputs an eighth of an LSB apart, from -9/16 to +9/16 LSB, span
+  // the 511 to 512 transition of an untrimmed converter whose offset is
+  // under half an LSB. One of them lies within 1/16 LSB of it, where the
+  // first decision is the closest that the converter makes. Argument 0
+  // converts all ten; 16 + N converts only inputs N and N + 1, the pair on
+  // either side of the code step that a run of all ten found.
   task automatic run_convergence();
     int code;
     int first;
@@ -189,7 +191,207 @@ module brasa_tester (
     first = argument[4] ? int'(argument[3:0]) : 0;
     last  = argument[4] ? first + 1 : 9;
     for (int index = first; index <= last; index++)
-      convert("converge", -100 * UNITS_PER_LSB + UNITS_PER_LSB / 16 + index * UNITS_PER_LSB / 8, code);
+      convert("converge", -9 * UNITS_PER_LSB / 16 + index * UNITS_PER_LSB / 8, code);
+  endtask
+
+  // ----------------------------------------------------------------------
+  // Code widths
+  // ----------------------------------------------------------------------
+
+  // Argument bit 0 chooses the transitions: into 510 to 514 (0) or into
+  // 255 to 257 and 767 to 769 (1). Bit 4 narrows the search from 1/16 LSB
+  // to one input step (1/64 LSB). Each search starts at its own line of
+  // guesses.txt in the run folder, in input units.
+  localparam int WIDTH_TARGETS = 6;
+  localparam int WIDTH_TRIES   = 24;
+
+  int  width_count;
+  int  width_target [WIDTH_TARGETS];
+  int  width_guess  [WIDTH_TARGETS];
+  int  width_low    [WIDTH_TARGETS];
+  int  width_high   [WIDTH_TARGETS];
+  int  width_code_low  [WIDTH_TARGETS];
+  int  width_code_high [WIDTH_TARGETS];
+  bit  width_have_low  [WIDTH_TARGETS];
+  bit  width_have_high [WIDTH_TARGETS];
+
+  // Logs the reason both to the record and to the simulator's output, so
+  // that neither a reader of the record nor a scan of the log misses it.
+  function automatic void stop_with(input string reason);
+    $fdisplay(log_file, "error=%s", reason);
+    $display("Error: brasa_tester: %s", reason);
+  endfunction
+
+  function automatic bit choose_widths();
+    if (argument[3:1] != 3'd0) begin
+      stop_with($sformatf("no set of code widths for argument %0d", argument));
+      return 0;
+    end
+    if (argument[0]) begin
+      width_count = 6;
+      width_target[0] = 255; width_target[1] = 256; width_target[2] = 257;
+      width_target[3] = 767; width_target[4] = 768; width_target[5] = 769;
+    end else begin
+      width_count = 5;
+      for (int index = 0; index < 5; index++)
+        width_target[index] = 510 + index;
+    end
+    return 1;
+  endfunction
+
+  // A whole number with an optional minus sign, or NOT_A_NUMBER for a
+  // line that is not one. $fscanf would take x and z digits, so a garbled
+  // line could read as a guess.
+  localparam int NOT_A_NUMBER = -(1 << 30);
+
+  function automatic int whole_number(input string text);
+    int first;
+    int last;
+    int value;
+    first = 0;
+    last  = text.len() - 1;
+    while (last >= 0 && (text[last] == "\n" || text[last] == "\r" || text[last] == " "))
+      last--;
+    value = 0;
+    if (last >= 0 && text[0] == "-")
+      first = 1;
+    if (last < first || last - first > 8)
+      return NOT_A_NUMBER;
+    for (int position = first; position <= last; position++) begin
+      if (text[position] < "0" || text[position] > "9")
+        return NOT_A_NUMBER;
+      value = value * 10 + (text[position] - "0");
+    end
+    return first == 1 ? -value : value;
+  endfunction
+
+  // exactly one guess a line for each transition
+  function automatic bit read_guesses();
+    int    file;
+    int    count;
+    int    value;
+    string line;
+    file = $fopen("guesses.txt", "r");
+    if (file == 0) begin
+      stop_with("no guesses.txt in the run folder");
+      return 0;
+    end
+    count = 0;
+    while ($fgets(line, file) > 0) begin
+      value = whole_number(line);
+      if (value == NOT_A_NUMBER) begin
+        $fclose(file);
+        stop_with($sformatf("line %0d of guesses.txt is not a whole number", count + 1));
+        return 0;
+      end
+      if (count == width_count) begin
+        $fclose(file);
+        stop_with($sformatf("guesses.txt holds more than %0d guesses", width_count));
+        return 0;
+      end
+      width_guess[count] = value;
+      count++;
+    end
+    $fclose(file);
+    if (count != width_count) begin
+      stop_with($sformatf("guesses.txt holds %0d guesses, not %0d", count, width_count));
+      return 0;
+    end
+    return 1;
+  endfunction
+
+  // Every conversion bounds every transition: code c at an input puts it
+  // above the transition into each target up to c and below the rest.
+  task automatic bound_transitions(input int units, input int code);
+    for (int index = 0; index < width_count; index++)
+      if (code >= width_target[index]) begin
+        if (!width_have_high[index] || units < width_high[index]) begin
+          width_high[index]      = units;
+          width_code_high[index] = code;
+          width_have_high[index] = 1;
+        end
+      end else if (!width_have_low[index] || units > width_low[index]) begin
+        width_low[index]      = units;
+        width_code_low[index] = code;
+        width_have_low[index] = 1;
+      end
+  endtask
+
+  // The guess, moved by the miss of the search into the code below, is
+  // converted first unless other conversions have already put the
+  // transition on one side of it. The model's guesses tend to miss
+  // neighbouring transitions alike, so the move saves steps. From the
+  // side that the last conversion fell on, the next steps past the codes
+  // still to go plus an eighth of an LSB that doubles each time, until
+  // the bracket is no wider than twice that step and is halved. A bracket
+  // that closes the wrong way round means non-monotonic codes, which the
+  // record shows, so the search ends there.
+  task automatic find_width_transition(input int index, input int resolution, output bit found);
+    int code;
+    int units;
+    int step;
+    int target;
+    int guess;
+    int side;
+    target = width_target[index];
+    step   = UNITS_PER_LSB / 8;
+    side   = 0;
+    found  = 0;
+    guess  = width_guess[index];
+    if (index > 0 && width_target[index - 1] == target - 1)
+      guess = guess + (width_low[index - 1] + width_high[index - 1]) / 2 - width_guess[index - 1];
+    if ((!width_have_low[index] || guess > width_low[index])
+        && (!width_have_high[index] || guess < width_high[index])) begin
+      convert("width", guess, code);
+      bound_transitions(guess, code);
+      side = code >= target ? 2 : 1;
+    end
+
+    for (int tries = 0; tries < WIDTH_TRIES; tries++) begin
+      if (width_have_low[index] && width_have_high[index]
+          && width_high[index] - width_low[index] <= resolution) begin
+        found = 1;
+        return;
+      end
+      if (!width_have_high[index] || (side == 1 && width_have_low[index]
+                                       && width_high[index] - width_low[index] > 2 * step)) begin
+        units = width_low[index] + (target - width_code_low[index] - 1) * UNITS_PER_LSB + step;
+        step  = step * 2;
+      end else if (!width_have_low[index] || (side == 2 && width_high[index] - width_low[index] > 2 * step)) begin
+        units = width_high[index] - (width_code_high[index] - target) * UNITS_PER_LSB - step;
+        step  = step * 2;
+      end else begin
+        units = width_low[index] + (width_high[index] - width_low[index]) / 2;
+        if (width_code_high[index] - width_code_low[index] >= 2)
+          units = width_low[index] + $rtoi((width_high[index] - width_low[index])
+                  * (target - width_code_low[index] - 0.5) / (width_code_high[index] - width_code_low[index]));
+      end
+      if (width_have_low[index] && width_have_high[index]
+          && (units <= width_low[index] || units >= width_high[index]))
+        units = width_low[index] + (width_high[index] - width_low[index]) / 2;
+      convert("width", units, code);
+      bound_transitions(units, code);
+      side = code >= target ? 2 : 1;
+    end
+    found = width_have_low[index] && width_have_high[index] && width_high[index] - width_low[index] <= resolution;
+  endtask
+
+  task automatic run_widths();
+    bit found;
+    int resolution;
+    resolution = argument[4] ? 1 : UNITS_PER_LSB / 16;
+    for (int index = 0; index < width_count; index++) begin
+      width_have_low[index]  = 0;
+      width_have_high[index] = 0;
+    end
+    for (int index = 0; index < width_count; index++) begin
+      find_width_transition(index, resolution, found);
+      if (!found) begin
+        stop_with($sformatf("the transition into code %0d was not found in %0d conversions",
+                            width_target[index], WIDTH_TRIES));
+        return;
+      end
+    end
   endtask
 
   // ----------------------------------------------------------------------
@@ -229,9 +431,11 @@ module brasa_tester (
       @(mode or argument);
     chosen = mode;
 
+    // A width search from zero would cost many conversions, so a run
+    // without its guesses stops before the first conversion.
     if (chosen == STARTUP) begin
       run_startup();
-    end else begin
+    end else if (chosen != WIDTHS || (choose_widths() && read_guesses())) begin
       // The first conversion after reset is discarded.
       if (chosen == OFFSET)
         trim = argument;
@@ -251,6 +455,7 @@ module brasa_tester (
         OFFSET: measure_offset("after");
         FREE: repeat (6) convert("free", 0, code);
         CONVERGE: run_convergence();
+        WIDTHS: run_widths();
         default: $fdisplay(log_file, "error=unknown mode %0d", chosen);
       endcase
     end
