@@ -191,6 +191,17 @@ def code_step(records, phase):
     raise MeasureError(f"the {phase} codes never change")
 
 
+def code_step_into(records, phase, target):
+    """Index of the last conversion of the phase below target before the
+    first one at or above it, in the order converted, or None where the
+    codes never rise through target."""
+    codes = [item.code for item in of_phase(records, phase)]
+    for index in range(len(codes) - 1):
+        if codes[index] < target <= codes[index + 1]:
+            return index
+    return None
+
+
 def code_reversals(records, phase):
     """Number of conversions of the phase whose code is below the code
     before it, in the order converted."""

@@ -276,6 +276,18 @@ def test_code_step_is_the_last_input_before_the_codes_change(tmp_path, codes, st
     assert measure.code_step(converge_records(tmp_path / "run", codes), "converge") == step
 
 
+@pytest.mark.parametrize("codes, step", [
+    ([510, 510, 511, 511, 512, 512], 3),
+    ([510, 511, 511, 511, 511, 512], 4),
+    ([511, 512, 512, 512, 512, 512], 0),
+    ([511, 511, 513, 512, 512, 512], 1),
+    ([510, 510, 511, 511, 511, 511], None),
+    ([512, 512, 513, 513, 513, 513], None),
+])
+def test_code_step_into_finds_the_rise_through_its_target(tmp_path, codes, step):
+    assert measure.code_step_into(converge_records(tmp_path / "run", codes), "converge", 512) == step
+
+
 @pytest.mark.parametrize("codes, reversals", [
     ([409, 409, 410, 410], 0),
     ([409, 410, 409, 410], 1),
