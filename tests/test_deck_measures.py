@@ -169,40 +169,5 @@ def test_dac_fails_without_its_input(tmp_path, edit, name):
     assert not valid(figures, errors, name)
 
 
-# ----------------------------------------------------------------------
-# Sampling deck
-# ----------------------------------------------------------------------
-
-def expected_sampling(switch):
-    """Each side tracks for two periods through 5 kOhm and the switch,
-    and the switch closes half way up the 2 ns input ramp."""
-    side = 512 * UNIT + TOP
-    tau = (5e3 + switch) * side
-    ramp = 1e-9
-    left = VREF * (tau / ramp) * (math.exp(ramp / tau) - 1) * math.exp(-2 * PERIOD / tau)
-    return left / LSB
-
-
-# The deck's reltol of 1e-4 leaves about 0.01 LSB of integration error
-# on the held difference.
-@pytest.mark.parametrize("switch", [95e3, 75e3])
-def test_sampling_error(tmp_path, switch):
-    figures, errors = run_deck(tmp_path, "sampling.sp", {"standin_switch": switch})
-    assert not errors, errors
-    assert figures["error_lsb"] == pytest.approx(expected_sampling(switch), rel=0.02, abs=0.02)
-
-
-def test_sampling_fails_without_a_step(tmp_path):
-    def hold_inputs(text):
-        text = re.sub(r"(?m)^vinput_p .*$", "vinput_p    inp_source 0 0", text)
-        return re.sub(r"(?m)^vinput_n .*$", "vinput_n    inn_source 0 1.2", text)
-    figures, errors = run_deck(tmp_path, "sampling.sp", {}, deck_edit=hold_inputs)
-    assert not valid(figures, errors, "error_lsb")
-
-
-def test_sampling_reads_a_swapped_front_end(tmp_path):
-    def swap(text):
-        return text.replace("sp      VINP TOPP", "sp      VINP TOPN").replace("sn      VINN TOPN", "sn      VINN TOPP")
-    figures, errors = run_deck(tmp_path, "sampling.sp", {"standin_switch": 1e3}, standin_edit=swap)
-    assert not errors, errors
-    assert figures["error_lsb"] == pytest.approx(2 * VREF / LSB, rel=0.02)
+# The sampling deck's cases are in test_sampling_deck.py, on a stand-in
+# that carries the comparator and kit buffers that the deck now loads.

@@ -58,6 +58,22 @@ def test_fast_switch_reads_no_step_error(tmp_path):
     assert figures["error_lsb"] < 0.01
 
 
+def test_swapped_front_end_reads_twice_the_input(tmp_path):
+    """Each switch onto the other side's top plate holds minus the input
+    difference, so the error is twice the 1.2 V differential input."""
+    original = standin.library
+
+    def swapped_library(**settings):
+        return original(**settings).replace("VINP TOPP i = (v(VINP) - v(TOPP))", "VINP TOPN i = (v(VINP) - v(TOPN))")\
+            .replace("VINN TOPN i = (v(VINN) - v(TOPN))", "VINN TOPP i = (v(VINN) - v(TOPP))")
+    standin.library = swapped_library
+    try:
+        figures = clean_run(tmp_path)
+    finally:
+        standin.library = original
+    assert figures["error_lsb"] == pytest.approx(2 * 1.2 / standin.LSB, rel=0.02)
+
+
 # ----------------------------------------------------------------------
 # Droop of the held difference
 # ----------------------------------------------------------------------
