@@ -5,7 +5,7 @@
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD     := build
-CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver
+CELLS     := brasa_frontend brasa_comparator brasa_cdac_array brasa_dac_driver brasa_reference_decap
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlist layout layout-image flow gate-test
@@ -136,7 +136,7 @@ controller-spice: $(CONTROLLER_NETLIST)
 
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: cosim test logic-test python-packages conversion power power-tight signoff drift-span weights-mismatch crossings
+.PHONY: cosim test logic-test python-packages conversion power power-tight signoff drift-span weights-mismatch crossings widths-quarter
 test: python-packages netlist cosim logic-test
 	python3 -m pytest -q tests
 
@@ -181,6 +181,13 @@ drift-span: netlist cosim layout
 	signoff sim signoff/brasa.toml drift --corner tt --samples 2 -j 4 \
 	    --at input_offset=$(DRIFT_SPAN_OFFSETS) --out $(BUILD)/drift_span
 	cat $(BUILD)/drift_span/spec/table.md
+
+# Code widths either side of the quarter-scale transitions (255 to 256 and
+# 767 to 768) on transistors and on the model, at the three corners. Not
+# part of CI: one corner takes about as long as the midscale widths bench.
+widths-quarter: netlist cosim layout
+	signoff sim benches/widths_quarter.toml widths -j 3 --out $(BUILD)/widths_quarter
+	cat $(BUILD)/widths_quarter/spec/table.md
 
 # DAC weight errors at fixed mismatch seeds, at tt. Not part of CI: it
 # takes about 35 s of one core a seed.

@@ -84,6 +84,11 @@ xdac_n TOPN VREF VSS
 + n8a n8b n7a n7b n6a n6b n5a n5b n4a n4b n3a n3b n2a n2b n1a n1b n0
 + brasa_cdac
 
+* The reference's decoupling: the comparator's kick reaches VREF
+* through the array and the drivers, and the bench's 500 Ohm cannot hold
+* it within the evaluation.
+xdecap VREF VSS brasa_reference_decap
+
 xcomparator VDD VSS TOPP TOPN cmpclk_drive
 + trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive CMP brasa_comparator
 
