@@ -182,7 +182,19 @@ def reference_lift(text, window):
     raise BenchError("no lift window")
 
 
-def parameter_text(capacitance, total, track_tau, trip, noise, lift):
+def decision_shifts(text):
+    """Trip point of the decisions after a high and a low MSB, less the
+    MSB decision's, in top-plate volts. The decision_bias circuit's
+    brackets are 0.023 LSB wide, so a shift beyond 1.5 LSB means that a
+    bracket missed."""
+    value = figures_of(text, ["trip_first", "shift_high", "shift_low", "bias_lsb"], "decision_bias")
+    for name in ("shift_high", "shift_low"):
+        if abs(value[name]) > 1.5 * LSB:
+            raise BenchError(f"the decision_bias circuit reads {name} = {value[name]:g} V, beyond its bracket")
+    return value["shift_high"], value["shift_low"]
+
+
+def parameter_text(capacitance, total, track_tau, trip, noise, shifts):
     """The model's parameter file. The dummy takes the mean unit, since it
     is drawn as one, and the rest of the top-plate load is parasitic."""
     switched = sum(capacitance.values())
@@ -201,8 +213,8 @@ def parameter_text(capacitance, total, track_tau, trip, noise, lift):
               f"comparator_offset = {offset:.6e}", f"trim_step_raise = {raise_step:.6e}",
               f"trim_step_lower = {lower_step:.6e}", "", "# comparator_noise circuit, .noise estimate, V rms",
               f"comparator_noise = {noise:.6e}", f"noise_seed = {NOISE_SEED}", "",
-              "# top_plate circuit over the comparator_noise window, V",
-              f"reference_lift = {lift:.6e}"]
+              "# decision_bias circuit, trip point after a high and a low MSB less the MSB's, V",
+              f"decision_shift_high = {shifts[0]:.6e}", f"decision_shift_low = {shifts[1]:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -244,7 +256,8 @@ def run_model(place, parameters, *plusargs):
     return record, int(codes[0])
 
 
-BLOCKS = ["comparator", "sampling", "dac", "top_plate", "comparator_noise"]
+# the longest block run first
+BLOCKS = ["decision_bias", "comparator", "sampling", "dac", "top_plate", "comparator_noise"]
 
 
 def model_parameters(place, header, netlist, workers=2):
@@ -260,8 +273,9 @@ def model_parameters(place, header, netlist, workers=2):
     trip = comparator_trip(printed["comparator"])
     noise, window = comparator_noise(printed["comparator_noise"])
     lift = reference_lift(printed["top_plate"], window)
+    shifts = decision_shifts(printed["decision_bias"])
     parameters = place / "model.parameters"
-    parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise, lift))
+    parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise, shifts))
 
     switched = sum(capacitance.values())
     unit = switched / 511
@@ -279,6 +293,8 @@ def model_parameters(place, header, netlist, workers=2):
         "noise_uv": noise * 1e6,
         "window_ns": window * 1e9,
         "reference_lift_mv": lift * 1e3,
+        "decision_shift_high_mv": shifts[0] * 1e3,
+        "decision_shift_low_mv": shifts[1] * 1e3,
     }
     return parameters, figures
 

@@ -36,18 +36,20 @@ the comparator decides
 
 .. code-block:: text
 
-   CMP = (top_p - top_n) + lift * (C_vref_p - C_vref_n) / C_total + sigma * n > offset + trim shift
+   CMP = (top_p - top_n) + sigma * n > offset + trim shift + decision shift
 
 where n is a draw of ``$dist_normal`` from the seed in the parameter file
 and the trim shift is the magnitude TRIM[3:0] times the raising step when
 TRIM[4] = 1, and minus the magnitude times the lowering step when
-TRIM[4] = 0. CMP holds until the next CMPCLK. The lift term stands for
-the reference bounce at the start of each evaluation: the comparator's
-kick lifts VREF behind its 500 Ohm source by a few mV for some ns, and the
-lift reaches each top plate through the capacitance that it has on VREF
-(C_vref) in the DAC's present state. The two sides differ by the DAC's
-imbalance, so the term grows with the distance from midscale and reads as
-a gain error.
+TRIM[4] = 0. CMP holds until the next CMPCLK. The decision shift is zero
+for the MSB decision, and for every later decision it is the shift after
+a high MSB (DN8 moved) or after a low one (UP8 moved). It stands for the
+comparator's kick at the start of each evaluation: the kick reaches VREF
+and the bottom plates through the array and the drivers, and the part of
+it that the DAC's state turns into a top-plate difference moves the trip
+point with the sign of the MSB decision, about equally at every later
+evaluation. The decision_bias circuit measures both shifts at the DAC
+state of the last decision next to midscale.
 
 2. Ports
 ========
@@ -127,9 +129,10 @@ its corner, as shown in the following table.
    * - comparator_noise
      - ``benches/comparator_noise.sp``
      - .noise estimate over the integration window
-   * - reference_lift
-     - ``benches/top_plate.sp`` and ``benches/comparator_noise.sp``
-     - VREF's mean lift after the start of an evaluation, over the integration window
+   * - decision_shift_high, decision_shift_low
+     - ``benches/decision_bias.sp``, core
+     - trip point of the second evaluation after a high and a low MSB move
+       less that of the MSB decision, each found by bisection to 0.023 LSB
    * - noise_seed
      - fixed
      - 1
@@ -224,9 +227,12 @@ once built, and both give the same codes (``tests/test_model.py``).
 
 The model has linear capacitors, so it leaves out the voltage dependence
 of the comparator's input capacitance (design note 2.5). It has no DAC
-settling, kickback or reference droop, and one set of weights serves both
+settling or reference droop, it carries the comparator's kick only as the
+decision shift, and one set of weights serves both
 sides, since the dac circuit measures one side. The track error has the
 sign of an unfinished settling, because the sampling circuit prints its
-size only. The reference lift is one mean value over the integration
-window, taken at one DAC state, while on transistors it changes through
-the window and the comparator weighs it by its own gain.
+size only. The decision shift is taken at one DAC state, that of the last
+decision next to midscale, and applied to every decision after the MSB;
+the widths bench compares the model's code widths with the transistors'
+at codes 510 to 514 at every corner, and ``make widths-quarter`` at codes
+255, 256, 767 and 768.

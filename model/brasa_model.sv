@@ -35,7 +35,8 @@ module brasa_model #(parameter string PARAMETERS = "") (
   real trim_step_raise;
   real trim_step_lower;
   real comparator_noise;
-  real reference_lift;
+  real decision_shift_high;
+  real decision_shift_low;
   int  noise_seed;
 
   // The ideal total stands until the parameters are read, so a move
@@ -57,7 +58,8 @@ module brasa_model #(parameter string PARAMETERS = "") (
     trim_step_raise       = 0.0;
     trim_step_lower       = 0.0;
     comparator_noise      = 0.0;
-    reference_lift        = 0.0;
+    decision_shift_high   = 0.0;
+    decision_shift_low    = 0.0;
     noise_seed            = 1;
   endtask
 
@@ -68,7 +70,7 @@ module brasa_model #(parameter string PARAMETERS = "") (
   // Lines are "name = value" with '#' comments. A file that is named must
   // give every parameter exactly once, so a short or garbled file stops
   // the run instead of leaving an ideal value in place.
-  localparam int PARAMETER_COUNT = 27;
+  localparam int PARAMETER_COUNT = 28;
 
   function automatic string parameter_name(int index);
     if (index < 8)  return $sformatf("capacitance_b%0da", 8 - index);
@@ -84,7 +86,8 @@ module brasa_model #(parameter string PARAMETERS = "") (
       23: return "trim_step_lower";
       24: return "comparator_noise";
       25: return "noise_seed";
-      26: return "reference_lift";
+      26: return "decision_shift_high";
+      27: return "decision_shift_low";
       default: return "";
     endcase
   endfunction
@@ -152,7 +155,8 @@ module brasa_model #(parameter string PARAMETERS = "") (
           23: trim_step_lower       = value;
           24: comparator_noise      = value;
           25: noise_seed            = $rtoi(value);
-          26: reference_lift        = value;
+          26: decision_shift_high   = value;
+          27: decision_shift_low    = value;
           default: ;
         endcase
     end
@@ -179,17 +183,6 @@ module brasa_model #(parameter string PARAMETERS = "") (
                       + capacitance_b[bit_position] * vref * raising[bit_position];
     charge = charge + capacitance_unit * vref * raising[0];
     return charge / capacitance_total;
-  endfunction
-
-  // Capacitance from a top plate to bottom plates held at VREF, called
-  // as move() is
-  function automatic real on_reference(logic [8:0] raising, logic [8:0] lowering);
-    real capacitance;
-    capacitance = capacitance_unit * raising[0];
-    for (int bit_position = 1; bit_position <= 8; bit_position++)
-      capacitance = capacitance + capacitance_a[bit_position] * !lowering[bit_position]
-                                + capacitance_b[bit_position] * raising[bit_position];
-    return capacitance;
   endfunction
 
   // ----------------------------------------------------------------------
@@ -266,12 +259,16 @@ module brasa_model #(parameter string PARAMETERS = "") (
       return comparator_offset - trim_step_lower * trim_code[3:0];
   endfunction
 
-  // Each evaluation kicks both top plates, and the kick's charge lifts
-  // VREF behind its source impedance while the comparator integrates. The
-  // lift reaches each top plate through its capacitance on VREF, so the
-  // two sides differ by the imbalance of the DAC's state.
-  function automatic real reference_kick(logic [8:0] up_now, logic [8:0] dn_now);
-    return reference_lift * (on_reference(up_now, dn_now) - on_reference(dn_now, up_now)) / capacitance_total;
+  // Each evaluation kicks both top plates, and the part of the kick that
+  // the DAC's state turns into a difference moves the trip point of every
+  // decision after the MSB: by decision_shift_high once DN8 has moved (a
+  // high MSB) and by decision_shift_low once UP8 has.
+  function automatic real decision_shift(logic [8:0] up_now, logic [8:0] dn_now);
+    if (dn_now[8])
+      return decision_shift_high;
+    if (up_now[8])
+      return decision_shift_low;
+    return 0.0;
   endfunction
 
   // One draw a decision from the seeded normal sequence, in millionths
@@ -282,8 +279,8 @@ module brasa_model #(parameter string PARAMETERS = "") (
     real noise;
     draw       = $dist_normal(noise_seed, 0, 1000000);
     noise      = comparator_noise * draw * 1.0e-6;
-    difference = (sampled_p + move(up, dn)) - (sampled_n + move(dn, up)) + reference_kick(up, dn);
-    cmp <= difference + noise > trip_point(trim);
+    difference = (sampled_p + move(up, dn)) - (sampled_n + move(dn, up));
+    cmp <= difference + noise > trip_point(trim) + decision_shift(up, dn);
   end
 
 endmodule

@@ -194,17 +194,21 @@ def test_track_settling_leaves_its_error(tmp_path):
     assert dc_codes(tmp_path, path, 250.25) == [512 + math.floor(250.25 * 0.99)] * 4
 
 
-def test_reference_lift_pulls_codes_towards_midscale(tmp_path):
-    # A high input moves the P side's A halves off VREF and the N side's B
-    # halves onto it, so a lift during evaluation raises TOPN more than
-    # TOPP and the late decisions read low, and the reverse below midscale.
-    ideal = [dc_codes(tmp_path, IDEAL, value)[0] for value in (449.5, 0.5, -449.5)]
-    path = parameter_file(tmp_path, reference_lift=3e-3)
-    lifted = [dc_codes(tmp_path, path, value)[0] for value in (449.5, 0.5, -449.5)]
-    assert ideal == [961, 512, 62]
-    assert 1 <= ideal[0] - lifted[0] <= 3
-    assert lifted[1] == 512
-    assert 1 <= lifted[2] - ideal[2] <= 3
+@pytest.mark.parametrize("shift_high, shift_low", [(0.5 * LSB, 0.0), (0.0, -0.5 * LSB)])
+def test_decision_shift_moves_only_its_own_side(tmp_path, shift_high, shift_low):
+    # A raised trip after a high MSB moves the transition into 513 from
+    # +1 to +1.5 LSB and leaves every code below midscale; a lowered trip
+    # after a low MSB moves the transition into 511 from -1 to -1.5 LSB
+    # and leaves every code above. The MSB decision itself does not move.
+    path = parameter_file(tmp_path, decision_shift_high=shift_high, decision_shift_low=shift_low)
+    inputs = (1.25, 0.25, -0.25, -1.25)
+    ideal = [dc_codes(tmp_path, IDEAL, value)[0] for value in inputs]
+    shifted = [dc_codes(tmp_path, path, value)[0] for value in inputs]
+    assert ideal == [513, 512, 511, 510]
+    if shift_high:
+        assert shifted == [512, 512, 511, 510]
+    else:
+        assert shifted == [513, 512, 511, 511]
 
 
 def test_noise_is_seeded_and_costs_its_share(tmp_path):

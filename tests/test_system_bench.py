@@ -47,7 +47,7 @@ def test_block_deck_includes_header_and_absolute_paths():
 
 
 def test_every_block_deck_exists():
-    for name in ("dac", "comparator", "sampling", "top_plate", "comparator_noise"):
+    for name in system.BLOCKS:
         assert (ROOT / "benches" / f"{name}.sp").is_file()
 
 
@@ -160,14 +160,42 @@ def test_reference_lift_outside_its_windows_fails():
         system.reference_lift(LIFTS, 20e-9)
 
 
+def bias_text(first=1e-4, high=-2e-4, low=5e-4):
+    shifts = (high - first, low - first)
+    return (f"trip_first = {first}\nshift_high = {shifts[0]}\nshift_low = {shifts[1]}\n"
+            f"bias_lsb = {max(abs(value) for value in shifts) / LSB}\n")
+
+
+def test_decision_shifts_keep_their_side_and_sign():
+    high, low = system.decision_shifts(bias_text())
+    assert high == pytest.approx(-3e-4) and low == pytest.approx(4e-4)
+    high, low = system.decision_shifts(bias_text(high=5e-4, low=-2e-4))
+    assert high == pytest.approx(4e-4) and low == pytest.approx(-3e-4)
+
+
+def test_decision_shift_beyond_its_bracket_fails():
+    with pytest.raises(system.BenchError, match="beyond its bracket"):
+        system.decision_shifts(bias_text(low=1e-4 + 2 * LSB))
+    with pytest.raises(system.BenchError, match="printed no"):
+        system.decision_shifts("trip_first = 1e-4\nshift_high = 0\n")
+
+
+def test_decision_shifts_reach_the_parameter_file():
+    capacitance = system.array_capacitances(dac_text())
+    text = system.parameter_text(capacitance, 530 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, (-3e-4, 4e-4))
+    values = dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("#"))
+    assert float(values["decision_shift_high"]) == pytest.approx(-3e-4)
+    assert float(values["decision_shift_low"]) == pytest.approx(4e-4)
+
+
 def test_parasitic_is_the_rest_of_the_top_plate():
     capacitance = system.array_capacitances(dac_text())
-    text = system.parameter_text(capacitance, 530 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, 0.0)
+    text = system.parameter_text(capacitance, 530 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, (0.0, 0.0))
     values = dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("#"))
     assert float(values["capacitance_dummy"]) == pytest.approx(UNIT)
     assert float(values["capacitance_parasitic"]) == pytest.approx(18 * UNIT, rel=1e-5)
     with pytest.raises(system.BenchError, match="less than"):
-        system.parameter_text(capacitance, 500 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, 0.0)
+        system.parameter_text(capacitance, 500 * UNIT, 0.0, (0.0, 1e-3, 1e-3), 1e-4, (0.0, 0.0))
 
 
 # ----------------------------------------------------------------------
@@ -180,7 +208,7 @@ def test_ideal_parameters_give_the_ideal_sndr(tmp_path):
             pytest.fail(f"{name} is not installed")
     capacitance = system.array_capacitances(dac_text())
     parameters = tmp_path / "model.parameters"
-    parameters.write_text(system.parameter_text(capacitance, 512 * UNIT, 0.0, (0.0, 0.7 * LSB, 0.7 * LSB), 0.0, 0.0)
+    parameters.write_text(system.parameter_text(capacitance, 512 * UNIT, 0.0, (0.0, 0.7 * LSB, 0.7 * LSB), 0.0, (0.0, 0.0))
                           .replace("comparator_noise = 0.000000e+00", "comparator_noise = 0.0"))
     record, trim_code = system.run_model(tmp_path, parameters, "+points=4096", "+bin=409")
     assert trim_code == 0
