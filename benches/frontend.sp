@@ -195,6 +195,7 @@ foreach inst soft stiff
   save v(x{$inst}.switch_n) v(x{$inst}.switch_p) v(x{$inst}.delay_in)
   save v(x{$inst}.delay_out) v(x{$inst}.track_late) v(x{$inst}.settle_n)
   save v(x{$inst}.settle_mid) v(x{$inst}.settled) v(x{$inst}.hold_late)
+  save v(x{$inst}.eq_gate) v(x{$inst}.eq_n)
 end
 save v(vdd) v(track) v(equalize) v(inp_source)
 tran 0.2n 1.0545m 0 50n
@@ -251,6 +252,7 @@ define pstress(g, d, s, b) larger(larger(abs(g - d), abs(g - s)), abs(g - b) * (
 set devices = ( MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP12 MP13 MP14 MP15 )
 set devices = ( $devices MN1 MN2 MN3 MN4 MN5 MN6 MN7 MN8 MN9 MN10 MN11 MN12 MN13 MN14 MN15 )
 set devices = ( $devices MC1 MC2 MC3 MC4 MC5 MC6 MC7 MC8 MC9 MC10 MC11 MC12 MC13 MC14 MEQ )
+set devices = ( $devices MEQF MEQD MEQI_P MEQI_N )
 
 let stress = 0 * time
 let worst = 0 * time
@@ -293,8 +295,12 @@ foreach inst soft stiff
   let d12 = pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd))
   let d13 = nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0)
   let d14 = pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd))
-  let d15 = nstress(v(equalize), v({$inst}_topp), v({$inst}_topn))
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let d15 = nstress(v(x{$inst}.eq_gate), v({$inst}_topp), v({$inst}_topn))
+  let d16 = nstress(v(equalize), v(vdd), v(x{$inst}.eq_gate))
+  let d17 = nstress(v(x{$inst}.eq_n), v(x{$inst}.eq_gate), 0)
+  let d18 = pstress(v(equalize), v(x{$inst}.eq_n), v(vdd), v(vdd))
+  let d19 = nstress(v(equalize), v(x{$inst}.eq_n), 0)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     let worst = worst * (stress ge d{$k}) + (base + {$k}) * (d{$k} gt stress)
     let stress = larger(stress, d{$k})
   end

@@ -21,12 +21,14 @@ C {lab_pin.sym} 0 30 0 0 {name=l101 sig_type=std_logic lab=switch_p}
 C {lab_pin.sym} -20 0 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {5 kOhm, so a stiff source cannot
 push the gate-drain voltage past VDD} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l103 sig_type=std_logic lab=switch_p}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MP1 W=2 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l103 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 280 0 0 0 {name=l104 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 320 30 0 0 {name=l105 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 320 30 0 0 {name=l105 sig_type=std_logic lab=switch_p}
 C {lab_pin.sym} 320 0 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {0.55 kOhm at ss_cold} 340 40 0 0 0.2 0.2 {}
+T {0.55 kOhm at ss_cold. Two fingers with the top plate
+on the shared middle drain: half the junction that
+leaks into a plate held at -0.1 V at ff_hot} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l107 sig_type=std_logic lab=switch_p}
 C {lab_pin.sym} 580 0 0 0 {name=l108 sig_type=std_logic lab=gate_p}
@@ -141,12 +143,14 @@ C {lab_pin.sym} 600 430 0 0 {name=l176 sig_type=std_logic lab=switch_n}
 C {lab_pin.sym} 580 400 0 0 {name=l177 sig_type=std_logic lab=VSS}
 T {5 kOhm, so a stiff source cannot
 push the gate-drain voltage past VDD} 640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l178 sig_type=std_logic lab=switch_n}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN1 W=2 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l178 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 880 400 0 0 {name=l179 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 920 430 0 0 {name=l180 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 920 430 0 0 {name=l180 sig_type=std_logic lab=switch_n}
 C {lab_pin.sym} 920 400 0 0 {name=l181 sig_type=std_logic lab=VSS}
-T {0.55 kOhm at ss_cold} 940 440 0 0 0.2 0.2 {}
+T {0.55 kOhm at ss_cold. Two fingers with the top plate
+on the shared middle drain: half the junction that
+leaks into a plate held at -0.1 V at ff_hot} 940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l182 sig_type=std_logic lab=switch_n}
 C {lab_pin.sym} 1180 400 0 0 {name=l183 sig_type=std_logic lab=gate_n}
@@ -338,13 +342,17 @@ C {lab_pin.sym} 2720 970 0 0 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 1000 0 0 {name=l308 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} 2720 1030 0 0 {name=l309 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 2720 1000 0 0 {name=l310 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MEQ W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MEQ W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l311 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} -20 1200 0 0 {name=l312 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} -20 1200 0 0 {name=l312 sig_type=std_logic lab=eq_gate}
 C {lab_pin.sym} 20 1230 0 0 {name=l313 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 20 1200 0 0 {name=l314 sig_type=std_logic lab=VSS}
-T {long channel for low
-leakage at ff_hot} 40 1240 0 0 0.2 0.2 {}
+T {W/L of 0.05 for low leakage at ff_hot: with its gate at
+0 V and a plate held at -0.1 V it conducts at VGS = 0.1 V
+across 1.4 V. Its gate rises only to VDD less a threshold
+(MEQF), so it equalises at tt and ff_hot and hardly at all
+at ss_cold, where the track phase's 8.8 time constants
+leave 0.2 LSB of a full-scale step without it} 40 1240 0 0 0.2 0.2 {}
 C {capa.sym} 300 1200 0 0 {name=Cwtrack m=1 value=10f device="wire estimate"}
 C {lab_pin.sym} 300 1170 0 0 {name=l315 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 300 1230 0 0 {name=l316 sig_type=std_logic lab=VSS}
@@ -357,3 +365,27 @@ C {capa.sym} 900 1200 0 0 {name=Cwsettled m=1 value=10f device="wire estimate"}
 C {lab_pin.sym} 900 1170 0 0 {name=l319 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 900 1230 0 0 {name=l320 sig_type=std_logic lab=VSS}
 T {wire estimate} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MEQF W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l402 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 20 1530 0 0 {name=l403 sig_type=std_logic lab=eq_gate}
+C {lab_pin.sym} 20 1500 0 0 {name=l404 sig_type=std_logic lab=VSS}
+T {follower: eq_gate rises to VDD less a threshold, so the
+equaliser's gate stays within VDD of a plate held at -0.1 V} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MEQD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l405 sig_type=std_logic lab=eq_gate}
+C {lab_pin.sym} 280 1500 0 0 {name=l406 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 320 1530 0 0 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1500 0 0 {name=l408 sig_type=std_logic lab=VSS}
+T {discharges eq_gate when EQ falls} 340 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MEQI_P W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l409 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1500 0 0 {name=l410 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 620 1530 0 0 {name=l411 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 620 1500 0 0 {name=l412 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MEQI_N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l413 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 880 1500 0 0 {name=l414 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 920 1530 0 0 {name=l415 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1500 0 0 {name=l416 sig_type=std_logic lab=VSS}
+T {EQ inverted for the discharge} 640 1540 0 0 0.2 0.2 {}

@@ -15,7 +15,8 @@ TRACKS = [2e-6 + k * CYCLE for k in range(6)] + [2e-6 + 5 * CYCLE + 1e-3]
 
 # every internal net that the bench probes
 SIDE_NETS = ["switch", "gate", "base", "base_stack", "boost", "charge_gate", "pass_gate", "lift", "gate_stack"]
-SHARED_NETS = ["hold", "hold_late", "delay_in", "delay_out", "track_late", "settle_n", "settle_mid", "settled"]
+SHARED_NETS = ["hold", "hold_late", "delay_in", "delay_out", "track_late", "settle_n", "settle_mid", "settled",
+               "eq_gate", "eq_n"]
 
 TOP = 0.3
 DRIVE = 0.95
