@@ -92,11 +92,16 @@ The macro pins are listed in the following table.
      - ground
    * - VREF
      - supply
-     - 1.2 V reference, drives the DAC bottom plates only
+     - 1.2 V reference for the DAC bottom plates, decoupled inside the
+       macro (``brasa_reference_decap``: 48.3, 49.6 and 47.0 pF at tt,
+       ss_cold and ff_hot, about 7200 um2 estimated, not drawn). Signed
+       off at 1.2 V only, from a source of 500 Ohm with no decoupling
+       outside the macro (capacitance from an AC run of the cell's
+       netlist at each corner, 2026-12-25)
    * - VINP, VINN
      - analog in
-     - differential input, each 0 to 1.2 V about a common mode of 0.5 to
-       0.7 V
+     - differential input of up to 1.2 V on each pin about a common mode
+       of 0.5 to 0.7 V, so each pin spans -0.1 to 1.3 V
    * - CLK
      - in
      - 1.4 MHz conversion clock, 14 cycles a conversion
@@ -148,9 +153,13 @@ DOUT holds its value from the start of cycle 12 until the same edge of the
 next conversion, so it may be read at the falling edge of DONE. While
 RST_N is low the controller waits in cycle 13 with EQ high and TRACK low.
 The first conversion starts at the first rising edge of CLK after RST_N is
-released. RST_N must be held low while the supplies ramp, and the first
-conversion after the ramp is then within 1 LSB of the settled code
-(section 5).
+released. RST_N clears DOUT and DONE at once, without waiting for a clock
+edge (the controller's asynchronous reset in ``rtl/brasa_sar.sv``), so a
+reset between DONE and the read of DOUT loses that conversion's code. The
+reset bench asserts RST_N in every cycle and phase of a conversion and
+between DONE and the read of DOUT, and finds no unknown output. RST_N must be held
+low while the supplies ramp, and the first conversion after the ramp is
+then within 1 LSB of the settled code (section 5).
 
 5. Electrical characteristics
 =============================

@@ -552,28 +552,104 @@ The worst case is 3.10 LSB at -40 C at the end of the span, inside the
 row's 5 LSB. It follows the fall of the trim step from 0.73 LSB at 27 C to
 0.60 LSB at -40 C (note 2.8): 15 steps lose about 2 LSB of correction.
 
-2.10 Midscale step at ff_hot (open)
------------------------------------
+2.10 Midscale step at ff_hot
+----------------------------
 
-At ff_hot the telemetry error is 1.005 LSB, inside the 3 LSB row but just
+At ff_hot the telemetry error was 1.005 LSB, inside the 3 LSB row but just
 over the 1 LSB that the design aims at everywhere (``signoff sim
 signoff/brasa.toml telemetry --corner ff_hot`` on 2026-12-25, schematic,
-reltol 1e-4). The three inputs below midscale read one code low (174, 308
-and 443 for 175, 309 and 444) and the three above read one code high (580,
-715 and 849), with monotonic edges, so the step across midscale is about
-2 LSB wider than the rest. Leakage from the held top plates was ruled out
-with a copy of the sampling bench at ff_hot: with the inputs at 0.204 and
-0.996 V and the 128-unit halves moved as after a low MSB decision, both
-plates fell by 94 uV over 6.5 us and their difference moved by 0.0003 LSB.
-The pattern matches note 2.5, a top-plate load whose capacitance depends on
-the top-plate voltage, so that the MSB move sees another capacitance than
-the late ones, and the input pair's threshold is lowest at ff_hot. The
-cause is not confirmed yet. The reference lift of note 5.5 is a likely
-one: it is largest at ff_hot (6.97 mV against 2.91 mV at tt), and the
-difference of the two sides' capacitance on VREF that carries it changes
-sign with the MSB decision, so its error changes sign across midscale. No
-run has yet isolated it, for example with VREF decoupled inside the
-macro.
+reltol 1e-4). The three inputs below midscale read one code low and the
+three above one code high, and a transition search into codes 510 to 514
+found codes 511 and 512 0.148 and 0.219 LSB wide on transistors, against
+0.906 and 1.000 LSB on the model. A run at reltol 1e-5 with a 1 ns
+maximum step gave the same codes, so it was the circuit, not the step
+control.
+
+Cause. The top-plate charge was right: the plates read 2 ns before each
+evaluation matched the linear charge model within 0.073 LSB. The error was
+in the evaluation. The comparator's kick at the start of each evaluation
+reaches VREF through the array and the bottom-plate drivers, and behind the
+bench's 500 Ohm with no decoupling VREF lifted by 12 mV within 0.2 ns. The
+drivers, about as fast as the kick, carried the lift back onto the top
+plates, and the part that the DAC's state turned into a difference moved
+the trip point of every decision after the MSB with the sign of the MSB
+decision. The reference-lift term of note 5.5 scales with the present
+difference of the two sides' capacitance on VREF, about one unit at the
+last midscale decision, so it gave the model a gain error and no gap.
+
+The circuit ``benches/decision_bias.sp`` measures this alone: the core
+samples an input, decides the MSB and then takes the DAC state of the last
+decision next to midscale (DN8 with UP7 to UP0, or UP8 with DN7 to DN0),
+and bisections on the input find the top-plate difference at which the MSB
+decision and the second decision in each state flip. Copies of it at
+ff_hot (reltol 1e-4, made by hand from the sign-off header, 2026-12-25)
+with ideal capacitors on VREF gave the following trip points of the
+second decision less that of the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - VREF inside the macro
+     - after a high MSB (mV)
+     - after a low MSB (mV)
+     - odd part (mV)
+   * - no decoupling
+     - -1.79
+     - +1.68
+     - 1.73
+   * - 30 pF
+     - -0.41
+     - +0.14
+     - 0.28
+   * - 100 pF
+     - -0.14
+     - -0.33
+     - -0.10
+
+The odd part, half the difference of the two, narrows both codes next to
+midscale (a negative one widens them). It changes sign between 30 and
+100 pF, and at 100 pF the even part, a shift of both, still leaves
+0.33 mV after a low MSB, so a larger capacitor buys little. These runs
+were at reltol 1e-4, which the last paragraph shows to be some 0.25 mV
+off, so the table gives the trend, not the figures.
+
+Fix. ``cells/brasa_reference_decap.sch`` decouples VREF inside the macro
+with 47 pF at ff_hot: a MOS capacitor of 500 fingers of 5 x 2 um with
+its gate on VREF (39 pF) and 4500 um2 of MIM stacked over it (8 pF), about
+7200 um2 in all, more than half the array's 12,942 um2. The model carries
+what remains: its decision shift (doc/brasa_model.rst) takes both shifts
+from the decision_bias circuit at the same corner, and the reference-lift
+term is gone. The project row ``decision_bias`` holds the larger shift at
+0.25 LSB at every corner, and the rows ``widths_narrowest`` (0.5 LSB) and
+``widths_agreement`` (0.25 LSB) hold the transistor widths of codes 510 to
+514 and their agreement with the model.
+
+The shifts need reltol 1e-5. At ff_hot with the decoupling, and with the
+front end as it stood before note 4.16, the circuit read -0.412 and +0.248 mV at reltol 1e-4, -0.137 and +0.083 mV at 1e-5
+(with the bench's 2 ns maximum step and with a tenfold shorter one alike)
+and -0.137 and +0.083 mV at 1e-6, the same to 0.1 uV (copies of the deck,
+2026-12-25). A shift of a tenth of an LSB is 0.2 mV on plates near 0.6 V,
+which is the size of reltol 1e-4's tolerance, so the bench runs at 1e-5
+and its figure is the one that the tenfold tighter run leaves unchanged.
+The converter benches stay at reltol 1e-4: the convergence row, now at
+every corner with its tight inputs next to the midscale transition, shows
+that their codes do not move at 1e-5 (design note 2.7).
+
+With the decoupling and the front end of note 4.17, the widths bench gave
+codes 510 to 514 at least 0.906, 0.922 and 0.859 LSB wide at tt, ss_cold
+and ff_hot, each within 0.031 LSB of the model at the same corner, to
+the bench's 1/16 LSB (``signoff sim signoff/brasa.toml widths`` at each
+corner, 2026-12-25; the tt and ss_cold runs were made before the front-end
+change of note 4.16 and with the decision_bias circuit still at reltol
+1e-4). The quarter-scale codes 255, 256, 767 and 768 were
+1.000 LSB wide at all three corners, within 1/16 LSB, and within 0.156,
+0.031 and 0.094 LSB of the model at tt, ss_cold and ff_hot (``make
+widths-quarter``, 2026-12-25, 12.6 min of wall time on three cores). The
+planted fault ``tests/faults/decap_on_vdd.patch``, which connects the
+decoupling to VDD, gives a decision bias of 0.763 LSB at ff_hot, and
+0.098 and 0.055 LSB at tt and ss_cold, where the latch averages over the
+lift.
 
 3. DAC
 ======
@@ -994,6 +1070,87 @@ as at the signed-off corners (notes 4.11 and 4.12), and stands on the
 pending list. The trim step is outside its 27 C window at three crossings,
 where the row is not held.
 
+
+4.16 Held top plates leaked at ff_hot
+-------------------------------------
+
+With the front-end benches loaded as the core loads the top plates (the
+comparator and the 15 fF wire estimate) and driven over the whole input
+range that the datasheet allows, -0.1 to 1.3 V on each plate, the sampling
+bench's droop of the held difference over one conversion's compare cycles
+was 0.755 LSB at ff_hot, against the 0.25 LSB of the project row
+``sampling_droop`` (``signoff sim signoff/brasa.toml sampling --corner
+ff_hot`` on 2026-12-25); at tt and ss_cold it was 0.006 and 0.001 LSB.
+
+Cause. A plate held at -0.1 V is the source of every NMOS on it, so the
+equaliser (W = 2, L = 1), whose gate is at 0 V in hold, conducts at VGS =
+0.1 V across the 1.4 V between the plates, and the plate's drain junctions
+are forward-biased by 0.1 V. Operating points of the front end and the
+comparator at ff_hot with the plates held at -0.1 and 1.3 V gave 0.76 nA
+into the low plate and 0.41 nA out of the high one; with the equaliser
+shorted out, 0.07 and 0.01 nA. With the low plate at 0 V instead, the
+equaliser alone passed 0.02 nA.
+
+Attempts, each a copy of the bench at ff_hot with the cell edited in its
+netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change
+     - Droop (LSB)
+   * - equaliser W = 0.42, L = 4
+     - 0.240
+   * - two equalisers W = 0.42, L = 1 in series
+     - 0.259
+   * - the same, and the sampling switches in two fingers with the top
+       plate on the shared middle drain
+     - 0.197
+   * - two in series W = 0.42, L = 2, two-finger switches
+     - 0.179
+   * - one equaliser W = 0.42, L = 4, two-finger switches
+     - 0.177
+   * - one equaliser W = 0.42, L = 8, two-finger switches
+     - 0.111
+   * - PMOS equaliser, gate at VDD in hold, two-finger switches
+     - 0.006
+
+The series pair does not help, because its middle node follows the low
+plate and the upper device conducts at about the same VGS. The PMOS
+equaliser does not leak, but in hold its gate at VDD stands 2.08 V above a
+plate at -0.1 V for the whole conversion, beyond the oxide's supply, so it
+was not kept.
+
+Fix. One equaliser of W = 0.42, L = 8 and sampling switches of two fingers
+with the top plate on the middle drain: 0.111 LSB at ff_hot, 0.003 at tt
+and 0.001 at ss_cold (sampling bench at each corner, 2026-12-25). The
+equaliser is then slow: at ss_cold it left 0.76 V of a 1.2 V difference at
+the end of EQ. The track phase's 8.8 time constants at ss_cold take even
+a whole full-scale step from the previous sample down to about 0.2 LSB, and
+the sampling bench's error at ss_cold fell from 0.160 to 0.157 LSB, so the
+equaliser is kept for tt and ff_hot, where the track is slower.
+
+4.17 Equaliser gate above a plate below ground
+-----------------------------------------------
+
+The slow equaliser of note 4.16 raised the frontend bench's oxide figure to
+1.046 at ff_hot, 1.051 at tt and 1.058 at ss_cold (device MEQ, ``signoff
+sim signoff/brasa.toml frontend`` at each corner, 2026-12-25). Its gate
+rises to VDD at the start of EQ while a plate still holds -0.1 V, and a
+slow equaliser leaves that plate below ground for most of the phase.
+
+Fix. The equaliser's gate is driven by an NMOS follower from EQ, so it
+rises to VDD less a threshold and stays within VDD of a plate at -0.1 V,
+and an NMOS gated by EQ's inverse discharges it. The follower leaves the
+equaliser weaker still at ss_cold, where note 4.16 shows that it is not
+needed. With it, the oxide figure is 1.0012 at ff_hot, 1.0059 at tt and
+1.0327 at ss_cold, set by the stiff front end's MP10 and MN5 at the start
+of the first track with its inputs at 1.3 and -0.1 V; the droop and the
+sampling errors are unchanged (0.111, 0.003 and 0.001 LSB of droop; 0.339,
+0.231 and 0.157 LSB of error at ff_hot, tt and ss_cold). Before the
+benches spanned -0.1 to 1.3 V the oxide figure was 1.0006, 1.0014 and
+1.0015 (note 4.11); the oxide row stays on the pending list.
 
 5. Model
 ========

@@ -9,7 +9,8 @@ C4 come from a second reading of the plan, rows D1 to D7 from a review
 of the first whole converter, which ran its benches and cases beyond them,
 rows D8 to D10 from runs of the drawn array and of the power-up, and rows
 E1 to E6 from the model, the controller's flow, the whole-macro power and
-the converter's sign-off time. A cover marked *pending* names a
+the converter's sign-off time, and rows F1 to F5 from a review of the
+converter's code widths, its reference and its front-end benches. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -125,7 +126,10 @@ The findings and their covers are listed in the following table.
      - serious
      - The array is extracted with Magic and its netlist used in the dac,
        sampling, telemetry and agreement benches.
-     - *pending*: the layout and its extraction are not built yet.
+     - The dac, sampling, telemetry, agreement, widths and system
+       benches of the converter's sign-off simulate the array extracted
+       from its drawn layout (``[[cell]]`` in ``signoff/brasa.toml``), and
+       ``signoff/brasa_array.toml`` checks its DRC and LVS.
    * - C3
      - A startup bench at full scale reads 1023 even when the first
        sample is 10 LSB short, because the code clips.
@@ -141,8 +145,10 @@ The findings and their covers are listed in the following table.
        comparator and the tester procedure follow it.
      - Comparator bench, project rows ``trim_raise`` and ``trim_lower``;
        tester tests in
-       ``tests/test_measure.py`` for both signs; model against transistors
-       at a large trim code of each sign: *pending* with the model.
+       ``tests/test_measure.py`` for both signs; the agreement bench
+       compares the model's and the transistors' shift of the 511 to 512
+       transition at trim codes 11111 and 01111 at tt and prints the
+       larger difference (``trim_shift_diff_lsb``), which no row holds.
    * - D1
      - At ss_cold and at tt with 0.7 V common mode the converter's codes
        wander by 2 to 3 LSB at a fixed input, because one 1 to 4 ns step
@@ -277,4 +283,57 @@ The findings and their covers are listed in the following table.
      - The converter benches keep trtol at 1 (design note 1.12).
      - Project row ``convergence``, which also counts a falling code
        across its rising inputs.
-
+   * - F1
+     - At ff_hot codes 511 and 512 were 0.15 and 0.22 LSB wide on
+       transistors and about 0.9 and 1.0 LSB on the model, because the
+       comparator's kick lifted an undecoupled VREF and the drivers carried
+       the lift onto the top plates with the sign of the MSB decision. The
+       agreement bench compares codes at code centres and passed.
+     - serious
+     - VREF decoupled inside the macro (``brasa_reference_decap``, 47 to
+       50 pF); the model's decision shift, read from the decision_bias
+       circuit at each corner, in place of the reference-lift term (design
+       note 2.10).
+     - Project rows ``decision_bias`` (0.25 LSB), ``widths_narrowest``
+       (0.5 LSB) and ``widths_agreement`` (0.25 LSB) at every corner;
+       planted fault ``tests/faults/decap_on_vdd.patch``, caught by
+       ``decision_bias``; quarter-scale widths in ``make widths-quarter``.
+   * - F2
+     - The convergence row left out ff_hot, where the latch regenerates
+       fastest, and its inputs sat near code 410, away from the midscale
+       transitions where the decisions are closest.
+     - minor
+     - The row runs at every corner, and its tight stage converts the two
+       inputs either side of the step into code 512.
+     - Project row ``convergence`` at tt, ss_cold and ff_hot.
+   * - F3
+     - The reference had no decoupling inside the macro, and the pin table
+       stated nothing about its source, so every figure depended on the
+       bench's 500 Ohm.
+     - serious
+     - ``brasa_reference_decap`` in the core; the pin table states the
+       capacitance, the area estimate and the source that the sign-off
+       uses (1.2 V behind 500 Ohm, nothing outside).
+     - The converter benches, whose reference is 500 Ohm with no
+       decoupling outside the macro; row ``decision_bias``.
+   * - F4
+     - The sampling and frontend benches left the comparator input and the
+       wire estimate off the top plates and spanned 0 to 1.2 V on each
+       input, not the -0.1 to 1.3 V that the datasheet allows. Over the
+       whole range the held difference drooped 0.76 LSB over a conversion
+       at ff_hot through the equaliser.
+     - serious
+     - Both benches load the plates as the core does and span -0.1 to
+       1.3 V; a W = 0.42, L = 8 equaliser whose gate rises only to VDD less
+       a threshold, and two-finger sampling switches with the top plate on
+       the middle drain (design notes 4.16 and 4.17).
+     - Project row ``sampling_droop`` (0.25 LSB) at every corner; the
+       oxide row, still on the pending list, at the new range.
+   * - F5
+     - The datasheet did not say that RST_N clears DOUT and DONE at once,
+       and rows C2 and C4 were still marked pending though both were
+       built.
+     - minor
+     - Section 4 of the datasheet states the reset's effect; C2 and C4
+       name their covers.
+     - Reset bench (``benches/logic/reset_bench.sv``).

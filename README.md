@@ -80,9 +80,10 @@ sign-off run. The model takes its parameters from the
 block circuits at the same corner, with the extracted array (see
 `doc/brasa_model.rst`). The comparator noise in them is an estimate from
 .noise, because ngspice has no periodic noise analysis. The model carries
-the lift of VREF that the comparator's kick causes at the start of each
-evaluation, which on transistors moves the outermost telemetry codes by
-two (design note 5.5).
+the comparator's kick as a shift of the trip point of every decision after
+the MSB, with the MSB's sign, which the decision_bias circuit measures at
+the same corner with VREF decoupled inside the macro (design note 2.10);
+the widths rows compare its code widths at midscale with the transistors'.
 
 The array alone is signed off by `signoff run signoff/brasa_array.toml`,
 which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -168,6 +169,7 @@ recorded in the design notes, as shown in the following table.
 | `make crossings` | block benches at five crossings of the ranges | design note 4.15 |
 | `make drift-span` | drift procedure with 9.3 mV and -25 mV added at the input | design note 2.9 |
 | `make weights-mismatch` | dac bench weight errors at ten mismatch seeds | design note 3.7 |
+| `make widths-quarter` | widths bench at codes 255, 256, 767 and 768 on transistors and on the model, three corners | design note 2.10 |
 | `make layout-image` | picture of the array from its GDS | `doc/brasa_cdac_array.png` |
 | `make power-tight` | whole-macro power bench at tenfold tighter reltol and maximum step | design note 1.10 |
 | `make datasheet-plots` | plots of a sign-off run for the datasheet, the model plots included | `doc/datasheet.rst` |
