@@ -143,11 +143,12 @@ its corner, as shown in the following table.
 4. Results
 ==========
 
-The system bench (``signoff sim signoff/brasa.toml system`` at each corner,
-2026-12-25) converts a 4096-point record of a -1 dBFS sine on bin 409 at
-100 kS/s (9.99 kHz) after the tester trim search. The figures in the
-following table come from the model, with parameters from the extracted
-array and the schematics of the other blocks.
+The system bench of the sign-off run that ``.ci/run`` made on 2026-12-25
+at commit dc019dc (run D in the datasheet) converts a 4096-point record
+of a -1 dBFS sine on bin 409 at 100 kS/s (9.99 kHz) after the tester trim
+search. The figures in the following table come from the model, with
+parameters from the extracted array and the schematics of the other
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +159,17 @@ array and the schematics of the other blocks.
      - ss_cold
      - ff_hot
    * - SNDR (dB)
-     - 61.03
-     - 61.18
-     - 60.49
+     - 60.94
+     - 61.17
+     - 60.43
    * - Signal (dBFS)
-     - -0.59
+     - -0.57
      - -0.64
-     - -0.53
+     - -0.48
    * - Gain error from charge sharing (%)
-     - 5.33
-     - 4.47
-     - 6.46
+     - 5.29
+     - 4.43
+     - 6.41
    * - Worst weight error (LSB)
      - 0.011
      - 0.009
@@ -193,10 +194,14 @@ array and the schematics of the other blocks.
      - 3.2
      - 11.7
      - 1.5
-   * - Reference lift (mV)
-     - 2.91
-     - 0.44
-     - 6.97
+   * - Decision shift after a high and a low MSB (mV)
+     - +0.264, -0.210
+     - +0.184, -0.130
+     - -0.084, +0.138
+   * - VREF lift over the integration window, printed only (mV)
+     - 0.31
+     - 0.13
+     - 0.46
 
 The signal reads above -1 dBFS by the gain error, because the codes span
 more than the input. The comparator noise is an estimate: ngspice has no
@@ -207,13 +212,15 @@ reltol 1e-6 with a tenfold shorter step and ten times the frequency points
 gave 191.9 uV against 191.4 uV at tt. The latch's own noise while it
 regenerates is not counted.
 
-The agreement bench (``signoff sim signoff/brasa.toml agreement --corner
-tt``, 2026-12-25) gives the eight telemetry inputs that the transistor
-converter's tester procedure chose to the model as well. The model reads
-the transistors' codes at all eight (40, 175, 309, 444, 579, 714, 848 and
-983), and it moves the 511 to 512 transition by 10.98 LSB at code 11111
-and by -10.90 LSB at code 01111, against 10.93 and -10.95 LSB on
-transistors (design note 5.5).
+The agreement bench of run D gives the eight telemetry inputs that the
+transistor converter's tester procedure chose to the model as well. The
+model reads the transistors' codes at all eight (40, 175, 309, 444, 579,
+714, 848 and 983), and it moves the 511 to 512 transition by 10.98 LSB at
+code 11111 and by -10.90 LSB at code 01111, against 10.95 and -10.93 LSB
+on transistors (design note 5.5). The widths bench of run D finds the
+transitions into codes 510 to 514 on the model without noise and on
+transistors, to 1/16 LSB, and the widths of codes 510 to 513 agree
+within 0.031 LSB at every corner (datasheet, section 5.1).
 
 The model's DNL and INL from a code-density ramp, and the spectra of the
 system bench's records, are given at the three corners in the datasheet
@@ -234,5 +241,5 @@ sign of an unfinished settling, because the sampling circuit prints its
 size only. The decision shift is taken at one DAC state, that of the last
 decision next to midscale, and applied to every decision after the MSB;
 the widths bench compares the model's code widths with the transistors'
-at codes 510 to 514 at every corner, and ``make widths-quarter`` at codes
+at codes 510 to 513 at every corner, and ``make widths-quarter`` at codes
 255, 256, 767 and 768.

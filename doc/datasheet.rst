@@ -16,7 +16,9 @@ Two bootstrapped NMOS switches sample the inputs onto the top plates of
 two binary-weighted arrays of 512 cap_mim_m3_1 units each. Inverters on
 the VREF rail drive the bottom plates, with every capacitor from two units
 up split into halves that start at VREF and VSS, so the top plates stay at
-the input common mode during the search. A StrongARM comparator with a
+the input common mode during the search, and about 48 pF of MOS and
+stacked MIM capacitance decouples VREF inside the macro. A StrongARM
+comparator with a
 low-threshold PMOS input pair and a capacitive trim bank on the input
 pair's drains compares the top plates. A synchronous controller in
 sky130_fd_sc_hd cells makes one decision a cycle, MSB first, and a
@@ -43,8 +45,8 @@ it, as shown in the following table.
 
 Unless a row says otherwise, the figures come from the sign-off run
 ``signoff run signoff/brasa.toml`` made by ``.ci/run`` in a fresh clone on
-2026-12-25 at commit 0d96e49 (run C). Runs A and B are earlier sign-off
-runs of the same kind (commits 85d1291 and fae0c04). Converter figures are taken at
+2026-12-25 at commit dc019dc (run D). Runs A, B and C are earlier
+sign-off runs of the same kind (commits 85d1291, fae0c04 and 0d96e49). Converter figures are taken at
 reltol 1e-4, where tenfold tighter settings leave every code unchanged
 (row ``convergence``). In that run the controller runs in Icarus through
 d_cosim, beside the analog blocks on transistors, except in the power
@@ -183,21 +185,21 @@ for the others. An empty cell is a corner at which the row is not run.
      - Status
    * - Telemetry error after trim, 8 DC inputs
      - at most 3 LSB, 1 LSB at tt
+     - 0.004 LSB
      - 0.008 LSB
      - 0.008 LSB
-     - 0.998 LSB
      - S+X
      - met
    * - Gain error, line through the two outermost codes
      - reported
-     - 4.76 %
+     - 4.94 %
      - 4.21 %
-     - 5.63 %
+     - 6.00 %
      - S+X
      - reported
    * - Telemetry error at 0.5 V and 0.7 V input common mode
      - at most 1 LSB
-     - 0.008, 0.008 LSB
+     - 0.008, 0.007 LSB
      -
      -
      - S+X
@@ -209,30 +211,53 @@ for the others. An empty cell is a corner at which the row is not run.
      - yes
      - S+X
      - met
-   * - Codes moved by tenfold tighter integration
+   * - Codes around the midscale transition moved by tenfold tighter
+       integration
      - none
      - 0
      - 0
-     -
+     - 0
+     - S+X
+     - met
+   * - Narrowest of codes 510 to 513, transitions found to 1/16 LSB
+     - at least 0.5 LSB
+     - 0.906 LSB
+     - 0.922 LSB
+     - 0.859 LSB
+     - S+X
+     - met
+   * - Largest difference of a code width, codes 510 to 513, model
+       against transistors
+     - at most 0.25 LSB
+     - 0.031 LSB
+     - 0.031 LSB
+     - 0.031 LSB
+     - M and S+X
+     - met
+   * - Larger trip-point shift after a high or a low MSB move
+     - at most 0.25 LSB
+     - 0.113 LSB
+     - 0.078 LSB
+     - 0.059 LSB
      - S+X
      - met
    * - Offset after trim, 3 mismatch samples, 27 C
      - within 1 LSB
-     - -0.66 to 0.13 LSB
+     - -0.70 to 0.45 LSB
      -
      -
      - S+X
      - met
    * - Offset before trim, same samples
      - reported
-     - -2.23 to 1.62 LSB
+     - -0.95 to 1.21 LSB
      -
      -
      - S+X
      - reported
    * - Offset at -40 C and 125 C after the 27 C trim
      - within 5 LSB
-     - -0.97 to 0.21 LSB
+     - -1.23 to 0.87 LSB
      -
      -
      - S+X
@@ -240,8 +265,16 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Full-scale step error at the end of track
      - at most 0.5 LSB
      -
-     - 0.156 LSB
+     - 0.157 LSB
      -
+     - S+X
+     - met
+   * - Droop of the held difference over one conversion, inputs at
+       -0.1 and 1.3 V
+     - at most 0.25 LSB
+     - 0.003 LSB
+     - 0.001 LSB
+     - 0.111 LSB
      - S+X
      - met
    * - First conversion after power-up against the settled code,
@@ -254,16 +287,17 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Least switch gate-source voltage, share of VDD
      - at least 0.85
-     - 0.908
-     - 0.901
-     - 0.895
+     - 0.905
+     - 0.897
+     - 0.892
      - S+X
      - met
-   * - Greatest front-end oxide voltage, share of VDD
+   * - Greatest front-end oxide voltage, share of VDD, inputs -0.1 to
+       1.3 V
      - at most 1
-     - 1.0014
-     - 1.0015
-     - 1.0006
+     - 1.0059
+     - 1.0327
+     - 1.0012
      - S+X
      - missed
    * - Comparator decision, 0.1 LSB at 0.7 V common mode
@@ -319,16 +353,16 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Supply and reference power at 100 kS/s, controller from the
        flow's netlist (section 7)
      - at most 12 uW (6 uW stretch)
-     - 5.17 uW
+     - 5.23 uW
      -
      -
      - S+X
      - met, stretch met
    * - SNDR, 10 kHz at -1 dBFS, 4096 points
      - at least 56 dB (59 dB stretch)
-     - 61.0 dB
+     - 60.9 dB
      - 61.2 dB
-     - 60.5 dB
+     - 60.4 dB
      - M
      - met
    * - Model against transistors, 8 telemetry inputs
@@ -339,19 +373,22 @@ for the others. An empty cell is a corner at which the row is not run.
      - M and S+X
      - met
 
-The model's rows come from the system and agreement benches of run C.
-The model takes its weights, parasitic, offset, trim step, track settling
-and reference lift from block circuits at the same corner, and its
+The model's rows come from the system, agreement and widths benches of
+run D. The model takes its weights, parasitic, offset, trim step, track
+settling and decision shift from block circuits at the same corner, and its
 comparator noise from a .noise estimate (191 uV rms at tt, 117 uV at
 ss_cold, 313 uV at ff_hot), because ngspice has no periodic noise
 analysis and its devices are silent in transient. The model is described
 in ``doc/brasa_model.rst``. Its linearity and spectrum are given in
 sections 5.1 and 5.2.
 
-At ff_hot the telemetry error comes from a step of about 2 LSB across
-midscale, whose cause is not yet confirmed (design note 2.10). The oxide
-row misses its limit by 0.16 % of VDD at most, from chains of switching
-kicks at the logic edges. The gain error grew from about 2 % to about 5 %
+The comparator's kick at the start of each evaluation shifts the later
+decisions of a conversion with the sign of the MSB decision; with VREF
+decoupled inside the macro the shift is at most 0.11 LSB, and codes 510
+to 513 on transistors are at least 0.86 LSB wide (design note 2.10). The
+oxide row misses its limit by 3.3 % of VDD at ss_cold, at the stiff front
+end's start of track with the inputs at the ends of their -0.1 to 1.3 V
+range (design note 4.17). The gain error grew from about 2 % to about 5 %
 with the shields that balance the array's weights (design note 3.6).
 
 5.1 Model linearity
@@ -369,12 +406,13 @@ transition, and the INL is taken at each transition. The ramp is run by ``make
 model-plots`` (``scripts/plot_datasheet.py``, figures by
 ``measure/linearity.py``), about 1.5 min of one core a corner.
 
-The parameters come from the system bench of run C at each corner. They
+The parameters come from the system bench of run D at each corner. They
 take the DAC array from its extracted layout and the other blocks from
-their schematics. Runs of the same bench at commit 1560532 (``signoff sim
-signoff/brasa.toml system --corner CORNER -j 1``, 2026-12-25) gave the same
-figures. The worst figures of each corner are shown in the following
-table (M, run C).
+their schematics, and they carry the decision shift after the MSB move
+(doc/brasa_model.rst). The worst figures of each corner are shown in the
+following table (M, run D), with the widths of codes 510 to 513 on
+transistors beside them (S+X, widths bench of run D, transitions found to
+1/16 LSB).
 
 .. list-table::
    :header-rows: 1
@@ -385,25 +423,33 @@ table (M, run C).
      - ss_cold
      - ff_hot
    * - DNL, least and greatest (LSB)
-     - -0.15, +0.13
-     - -0.09, +0.09
-     - -0.16, +0.20
-   * - INL, least and greatest (LSB)
-     - -0.12, +0.13
+     - -0.13, +0.17
      - -0.10, +0.09
-     - -0.12, +0.17
+     - -0.15, +0.19
+   * - INL, least and greatest (LSB)
+     - -0.16, +0.16
+     - -0.12, +0.11
+     - -0.22, +0.13
    * - Missing codes
      - 0
      - 0
      - 0
    * - Code width of the end-point line (LSB at the input)
-     - 0.954
+     - 0.952
      - 0.960
-     - 0.947
+     - 0.942
    * - Trim code found by the search
      - 00000
      - 10000
      - 10000
+   * - Codes 510 to 513 on the model, no noise (LSB)
+     - 0.94, 1.03, 1.05, 0.95
+     - 0.95, 1.00, 1.03, 0.95
+     - 0.95, 0.86, 0.89, 0.94
+   * - Codes 510 to 513 on transistors, S+X (LSB)
+     - 0.91, 1.06, 1.02, 0.98
+     - 0.92, 1.03, 1.00, 0.92
+     - 0.92, 0.89, 0.86, 0.91
 
 The code width is below 1 LSB by the gain error, since the codes span
 more than the input. The model's comparator noise (0.08, 0.05 and 0.13
@@ -412,9 +458,10 @@ density test by 0.02 to 0.04 LSB rms at this step. That scatter alone
 would give a worst DNL of about 0.1 to 0.16 LSB over 1022 codes, so most
 of the DNL plotted is noise of the test and not of the array. The INL
 shows steps of up to about 0.1 LSB at multiples of 128 codes, where the
-largest capacitors switch. The INL and the DNL of each corner are
-plotted below (M, run C, generated by ``make datasheet-plots`` from that
-run).
+largest capacitors switch. The model's codes 511 and 512 are narrower at
+ff_hot by the decision shift, which the transistors show to within
+1/32 LSB. The INL and the DNL of each corner are plotted below (M, run
+D, generated by ``make datasheet-plots`` from that run).
 
 .. image:: brasa_inl.png
 
@@ -425,12 +472,10 @@ run).
 
 The system bench converts a coherent record of 4096 points of a sine at
 -1 dBFS on bin 409 (9.99 kHz at 100 kS/s) after the trim search. The
-spectrum of each corner's record from run C is plotted below with no
-window (M, made by ``make datasheet-plots``). The SNDR is 61.0 dB at tt,
-61.2 dB at ss_cold and 60.5 dB at ff_hot, and the SFDR against the
-largest other bin is 83.3, 82.0 and 83.2 dBc. That largest bin is a
-noise bin at tt and ss_cold, and at ff_hot the third harmonic is as
-large, within 0.1 dB.
+spectrum of each corner's record from run D is plotted below with no
+window (M, made by ``make datasheet-plots``). The SNDR is 60.9 dB at tt,
+61.2 dB at ss_cold and 60.4 dB at ff_hot, above the 59 dB stretch at each,
+and the SFDR against the largest other bin is 82.5, 81.9 and 81.5 dBc.
 
 .. image:: brasa_spectrum.png
 
@@ -455,7 +500,7 @@ pins and one conversion a step:
 The search takes five conversions and leaves at most one step of
 residue. The offsets of three mismatch samples before and after the
 search, and after it at both ends of the temperature range, are plotted
-below (S+X, run C, made by ``make datasheet-plots`` from that run).
+below (S+X, run D, made by ``make datasheet-plots`` from that run).
 
 .. image:: brasa_trim_residue.png
 
@@ -526,10 +571,13 @@ ones.
 
 Run P4 lies 0.23 % below run P3, within the 1 % in which an average
 power counts as unchanged, so run P3's settings hold (design note 1.10).
-The power bench of run C, the sign-off run, gave the figures of run P3
-again (4.09, 1.08 and 5.17 uW). Every run read code 646 at every
-conversion. The split of run C is plotted below, made by ``make
-datasheet-plots`` from that run.
+The power bench of run C gave the figures of run P3 again (4.09, 1.08
+and 5.17 uW). In run D, with VREF decoupled inside the macro and the
+front end of design note 4.17, it gave 4.09, 1.13 and 5.23 uW; the
+decoupling cell draws no DC current in an operating point at tt, and
+the cause of the 0.05 uW more from VREF was not isolated. Every run read
+code 646 at every conversion. The split of run D is plotted below, made
+by ``make datasheet-plots`` from that run.
 
 .. image:: brasa_power_split.png
 
@@ -540,7 +588,7 @@ The DAC unit array is the one block drawn so far. It holds one side's 512
 units, drawn 1.75 x 1.75 um, in 16 rows of 32 inside a ring of 100 dummy
 units, with every capacitor of two units or more in point-symmetric pairs
 about the centre. The cell is 169.6 x 76.3 um. ``signoff run
-signoff/brasa_array.toml`` in the same CI run as run C ended SIGNOFF PASS,
+signoff/brasa_array.toml`` in the same CI run as run D ended SIGNOFF PASS,
 with the results shown in the following table (X).
 
 .. list-table::
@@ -561,7 +609,8 @@ with the results shown in the following table (X).
      - caught by LVS
 
 The array's own datasheet is ``doc/brasa_cdac_array.rst``. The front end,
-the comparator and the drivers are not drawn yet, so every figure outside
+the comparator, the drivers and the reference decoupling are not drawn
+yet, so every figure outside
 this section that involves them comes from their schematics. The
 controller is placed and routed by the stock OpenROAD flow (``make
 flow``), but its layout is not yet part of the macro.

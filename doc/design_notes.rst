@@ -319,6 +319,14 @@ power bench set the end. It started 1140 s into the sign-off, when the
 first telemetry, trim and drift runs freed a core, because its row comes
 after theirs.
 
+With the widths bench at three corners, the convergence row at ff_hot, the
+decision_bias bench and that circuit's run inside the system, agreement
+and widths benches, ``.ci/run`` took 2419 s in a fresh clone (commit
+dc019dc, run D), of which the converter's sign-off took 1966 s for its
+rows and 345 s for its four planted faults; the shell's clock gave 270 min
+of user CPU for the whole CI run. Cutting it to the 30 minutes that CI
+aims at is still open (``ci_time`` on the pending list).
+
 2. Comparator
 =============
 
@@ -623,7 +631,7 @@ from the decision_bias circuit at the same corner, and the reference-lift
 term is gone. The project row ``decision_bias`` holds the larger shift at
 0.25 LSB at every corner, and the rows ``widths_narrowest`` (0.5 LSB) and
 ``widths_agreement`` (0.25 LSB) hold the transistor widths of codes 510 to
-514 and their agreement with the model.
+513 and their agreement with the model.
 
 The shifts need reltol 1e-5. At ff_hot with the decoupling, and with the
 front end as it stood before note 4.16, the circuit read -0.412 and +0.248 mV at reltol 1e-4, -0.137 and +0.083 mV at 1e-5
@@ -637,12 +645,17 @@ every corner with its tight inputs next to the midscale transition, shows
 that their codes do not move at 1e-5 (design note 2.7).
 
 With the decoupling and the front end of note 4.17, the widths bench gave
-codes 510 to 514 at least 0.906, 0.922 and 0.859 LSB wide at tt, ss_cold
+codes 510 to 513 at least 0.906, 0.922 and 0.859 LSB wide at tt, ss_cold
 and ff_hot, each within 0.031 LSB of the model at the same corner, to
 the bench's 1/16 LSB (``signoff sim signoff/brasa.toml widths`` at each
 corner, 2026-12-25; the tt and ss_cold runs were made before the front-end
 change of note 4.16 and with the decision_bias circuit still at reltol
-1e-4). The quarter-scale codes 255, 256, 767 and 768 were
+1e-4). The sign-off run of CI run D at commit dc019dc gave the same
+narrowest widths (0.906, 0.922 and 0.859 LSB) and 0.031 LSB of
+difference at every corner, the telemetry error at ff_hot fell from
+0.998 LSB in run C to 0.008 LSB, the agreement bench read the
+transistors' codes at all eight inputs at tt, and the model's SNDR was
+60.94, 61.17 and 60.43 dB at tt, ss_cold and ff_hot. The quarter-scale codes 255, 256, 767 and 768 were
 1.000 LSB wide at all three corners, within 1/16 LSB, and within 0.156,
 0.031 and 0.094 LSB of the model at tt, ss_cold and ff_hot (``make
 widths-quarter``, 2026-12-25, 12.6 min of wall time on three cores). The
@@ -1290,3 +1303,9 @@ code 01111 lowers it by 10.95 and 10.90 LSB. The converter itself is
 unchanged. Its telemetry row is taken from the line through the outermost
 codes, which absorbs this error, and the SNDR on the model stays above
 60 dB at every corner.
+
+The reference-lift term has since gone (note 2.10). With VREF decoupled
+inside the macro the lift over the integration window is 0.31 mV at tt,
+0.13 mV at ss_cold and 0.46 mV at ff_hot, and the model's decision shift
+stands for what the kick does to the decisions; the agreement bench of
+CI run D read the transistors' codes at all eight inputs with it.
