@@ -240,9 +240,10 @@ The findings and their covers are listed in the following table.
        plates through capacitances on VREF that differ with the DAC's
        state.
      - serious
-     - The model carries the reference lift, taken from the top-plate
-       deck at each corner (design note 5.5). The converter is unchanged;
-       the telemetry row's endpoint line hides the error.
+     - The model carried the reference lift, taken from the top-plate
+       deck at each corner (design note 5.5). Since row F1, VREF is
+       decoupled inside the macro and the model's decision shift takes
+       the lift term's place (design note 2.10).
      - Locked row ``agreement`` at tt.
    * - E2
      - The whole-macro power bench with the controller from the flow's
