@@ -12,10 +12,12 @@ T {Each evaluation kicks both top plates, and the kick reaches VREF
 through the array and the bottom-plate drivers. Behind the bench's
 500 Ohm and with no decoupling, VREF lifts by 12 mV within 0.2 ns
 at ff_hot, and the drivers carry it onto the top plates with the
-sign of the MSB decision: 1.73 mV of bias after the MSB move. With
-30 pF on VREF the bias is 0.28 mV, with 100 pF 0.10 mV (ideal
-capacitors, decision_bias circuit at ff_hot). About 48 pF holds it
-near 0.1 mV, under 0.05 LSB, and the model carries what is left.} 140 -380 0 0 0.25 0.25 {}
+sign of the MSB decision: 1.73 mV of odd bias after the MSB move.
+With 30 pF on VREF it is 0.28 mV, with 100 pF -0.10 mV, and at 100 pF
+a shift of 0.33 mV remains (ideal capacitors, decision_bias circuit at
+ff_hot, reltol 1e-4). The 47 pF here leaves shifts of -0.08 and
++0.14 mV at ff_hot at reltol 1e-5, 0.06 LSB at most, and the model
+carries them (design note 2.10).} 140 -380 0 0 0.25 0.25 {}
 T {MOS capacitor, gate on VREF, channel, source, drain and body on
 VSS: 1.2 V of gate bias keeps it in strong inversion at every
 corner (7.8 fF/um2 at ff_hot), below the 1.8 V oxide's rating.
