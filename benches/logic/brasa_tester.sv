@@ -86,6 +86,22 @@ module brasa_tester (
   // the bracket down to resolution units; the log keeps every step. Each
   // bracketing step overshoots by an eighth and half an LSB, so a gain
   // error of a few percent still crosses in one step.
+  // Next input inside a bracket of the transition into target: where
+  // the bracket spans several codes, the point that a straight line
+  // through them gives, else its middle, and the middle again wherever
+  // the line lands on or outside the bracket.
+  function automatic int inside_bracket(input int target, input int low, input int high,
+                                        input int code_low, input int code_high);
+    int units;
+    if (code_high - code_low >= 2)
+      units = low + $rtoi((high - low) * (target - code_low - 0.5) / (code_high - code_low));
+    else
+      units = low + (high - low) / 2;
+    if (units <= low || units >= high)
+      units = low + (high - low) / 2;
+    return units;
+  endfunction
+
   task automatic find_transition(input string phase, input int target, input int guess,
                                  input int resolution, output int low, output int high,
                                  input int known_low = 0, input int known_low_code = 1024);
@@ -118,12 +134,7 @@ module brasa_tester (
     end
     // interpolate while the bracket spans several codes, then halve
     while (have_low && have_high && high - low > resolution) begin
-      if (code_high - code_low >= 2)
-        units = low + $rtoi((high - low) * (target - code_low - 0.5) / (code_high - code_low));
-      else
-        units = low + (high - low) / 2;
-      if (units <= low || units >= high)
-        units = low + (high - low) / 2;
+      units = inside_bracket(target, low, high, code_low, code_high);
       convert(phase, units, code);
       if (code >= target) begin
         high      = units;
@@ -361,10 +372,8 @@ module brasa_tester (
         units = width_high[index] - (width_code_high[index] - target) * UNITS_PER_LSB - step;
         step  = step * 2;
       end else begin
-        units = width_low[index] + (width_high[index] - width_low[index]) / 2;
-        if (width_code_high[index] - width_code_low[index] >= 2)
-          units = width_low[index] + $rtoi((width_high[index] - width_low[index])
-                  * (target - width_code_low[index] - 0.5) / (width_code_high[index] - width_code_low[index]));
+        units = inside_bracket(target, width_low[index], width_high[index],
+                               width_code_low[index], width_code_high[index]);
       end
       if (width_have_low[index] && width_have_high[index]
           && (units <= width_low[index] || units >= width_high[index]))

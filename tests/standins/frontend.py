@@ -18,6 +18,11 @@ SIDE_NETS = ["switch", "gate", "base", "base_stack", "boost", "charge_gate", "pa
 SHARED_NETS = ["hold", "hold_late", "delay_in", "delay_out", "track_late", "settle_n", "settle_mid", "settled",
                "eq_gate", "eq_n"]
 
+# the kit buffers that the benches put between their sources and the
+# blocks, as ideal followers
+KIT_BUFFERS = [line for cell in ("buf_1", "buf_2")
+               for line in (f".subckt sky130_fd_sc_hd__{cell} A VGND VNB VPB VPWR X", "efollow X VGND A VGND 1", ".ends")]
+
 TOP = 0.3
 DRIVE = 0.95
 REST = 0.9
@@ -83,12 +88,7 @@ def library(soft, stiff):
     and the kit buffers."""
     return "\n".join([
         f".param vdd={VDD} vref={VREF}",
-        ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X",
-        "efollow X VGND A VGND 1",
-        ".ends",
-        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
-        "efollow X VGND A VGND 1",
-        ".ends",
+        *KIT_BUFFERS,
         ".subckt brasa_comparator VDD VSS INP INN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP",
         "rcmp CMP VSS 1meg",
         ".ends",

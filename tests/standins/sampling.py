@@ -4,6 +4,8 @@
 
 import math
 
+from frontend import KIT_BUFFERS
+
 VDD = 1.8
 VREF = 1.2
 LSB = 2.4 / 1024
@@ -42,12 +44,7 @@ def library(switch_p=100.0, switch_n=100.0, leak_p=OPEN, leak_n=OPEN,
     lines = [
         f".param vdd={VDD} vref={VREF}",
         "",
-        ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X",
-        "efollow X VGND A VGND 1",
-        ".ends",
-        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
-        "efollow X VGND A VGND 1",
-        ".ends",
+        *KIT_BUFFERS,
         "",
         ".subckt brasa_cdac TOP VREF VSS D8A D8B D7A D7B D6A D6B D5A D5B D4A D4B D3A D3B D2A D2B D1A D1B D0",
         f"carray TOP VSS {ARRAY}",
