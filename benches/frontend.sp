@@ -195,7 +195,7 @@ foreach inst soft stiff
   save v(x{$inst}.switch_n) v(x{$inst}.switch_p) v(x{$inst}.delay_in)
   save v(x{$inst}.delay_out) v(x{$inst}.track_late) v(x{$inst}.settle_n)
   save v(x{$inst}.settle_mid) v(x{$inst}.settled) v(x{$inst}.hold_late)
-  save v(x{$inst}.eq_gate) v(x{$inst}.eq_n)
+  save v(x{$inst}.eq_gate) v(x{$inst}.eq_n) v(x{$inst}.eq_in)
 end
 save v(vdd) v(track) v(equalize) v(inp_source)
 tran 0.2n 1.0545m 0 50n
@@ -242,132 +242,63 @@ end
 let droop_ratio = droop / supply
 print droop_ratio
 
-* Oxide stress of every device. Gate-bulk counts only while the device
-* is off, taken as both gate overdrives below 0.3 V.
+* Oxide stress of every device, one vector each for the bench's post
+* script, which takes the held and the peak stress of each device on its
+* own. Gate-bulk counts only while the device is off, taken as both gate
+* overdrives below 0.3 V.
 define nstress(g, d, s) larger(larger(abs(g - d), abs(g - s)), abs(g) * ((g - d) lt 0.3) * ((g - s) lt 0.3))
 define pstress(g, d, s, b) larger(larger(abs(g - d), abs(g - s)), abs(g - b) * ((g - d) gt -0.3) * ((g - s) gt -0.3))
 
-* Device numbers run in the order of the list below, switch side p first,
-* then side n, then the shared devices. The stiff instance adds 100.
-set devices = ( MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9 MP10 MP11 MP12 MP13 MP14 MP15 )
-set devices = ( $devices MN1 MN2 MN3 MN4 MN5 MN6 MN7 MN8 MN9 MN10 MN11 MN12 MN13 MN14 MN15 )
-set devices = ( $devices MC1 MC2 MC3 MC4 MC5 MC6 MC7 MC8 MC9 MC10 MC11 MC12 MC13 MC14 MEQ )
-set devices = ( $devices MEQF MEQD MEQI_P MEQI_N )
-
-let stress = 0 * time
-let worst = 0 * time
-let base = 0
+set written = ( )
 foreach inst soft stiff
   foreach side p n
-    let d1  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v({$inst}_top{$side}))
-    let d2  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v(x{$inst}.base_{$side}))
-    let d3  = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}), v(x{$inst}.base_stack_{$side}))
-    let d4  = nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_{$side}), 0)
-    let d5  = pstress(v(x{$inst}.charge_gate_{$side}), v(vdd), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
-    let d6  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
-    let d7  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
-    let d8  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}))
-    let d9  = pstress(v(x{$inst}.settle_n), v(x{$inst}.base_{$side}), v(x{$inst}.pass_gate_{$side}), v(vdd))
-    let d10 = pstress(v(x{$inst}.settled), v(x{$inst}.lift_{$side}), v(vdd), v(vdd))
-    let d11 = pstress(0, v(x{$inst}.pass_gate_{$side}), v(x{$inst}.lift_{$side}), v(vdd))
-    let d12 = nstress(v(vdd), v(x{$inst}.gate_{$side}), v(x{$inst}.gate_stack_{$side}))
-    let d13 = nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_{$side}), 0)
-    let d14 = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.base_{$side}))
-    let d15 = nstress(v(track), v(vdd), v(x{$inst}.gate_stack_{$side}))
+    let s_{$inst}_m{$side}1  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v({$inst}_top{$side}))
+    let s_{$inst}_m{$side}2  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.switch_{$side}), v(x{$inst}.base_{$side}))
+    let s_{$inst}_m{$side}3  = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}), v(x{$inst}.base_stack_{$side}))
+    let s_{$inst}_m{$side}4  = nstress(v(x{$inst}.hold_late), v(x{$inst}.base_stack_{$side}), 0)
+    let s_{$inst}_m{$side}5  = pstress(v(x{$inst}.charge_gate_{$side}), v(vdd), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let s_{$inst}_m{$side}6  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let s_{$inst}_m{$side}7  = pstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.boost_{$side}), v(x{$inst}.boost_{$side}))
+    let s_{$inst}_m{$side}8  = nstress(v(x{$inst}.gate_{$side}), v(x{$inst}.pass_gate_{$side}), v(x{$inst}.base_{$side}))
+    let s_{$inst}_m{$side}9  = pstress(v(x{$inst}.settle_n), v(x{$inst}.base_{$side}), v(x{$inst}.pass_gate_{$side}), v(vdd))
+    let s_{$inst}_m{$side}10 = pstress(v(x{$inst}.settled), v(x{$inst}.lift_{$side}), v(vdd), v(vdd))
+    let s_{$inst}_m{$side}11 = pstress(0, v(x{$inst}.pass_gate_{$side}), v(x{$inst}.lift_{$side}), v(vdd))
+    let s_{$inst}_m{$side}12 = nstress(v(vdd), v(x{$inst}.gate_{$side}), v(x{$inst}.gate_stack_{$side}))
+    let s_{$inst}_m{$side}13 = nstress(v(x{$inst}.hold), v(x{$inst}.gate_stack_{$side}), 0)
+    let s_{$inst}_m{$side}14 = nstress(v(x{$inst}.pass_gate_{$side}), v(x{$inst}.charge_gate_{$side}), v(x{$inst}.base_{$side}))
+    let s_{$inst}_m{$side}15 = nstress(v(track), v(vdd), v(x{$inst}.gate_stack_{$side}))
     foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let worst = worst * (stress ge d{$k}) + (base + {$k}) * (d{$k} gt stress)
-      let stress = larger(stress, d{$k})
+      set written = ( $written s_{$inst}_m{$side}{$k} )
     end
-    let base = base + 15
   end
 
-  let d1  = nstress(v(track), v(x{$inst}.hold), 0)
-  let d2  = pstress(v(track), v(x{$inst}.hold), v(vdd), v(vdd))
-  let d3  = nstress(v(track), v(x{$inst}.delay_in), 0)
-  let d4  = pstress(v(track), v(x{$inst}.delay_in), v(vdd), v(vdd))
-  let d5  = nstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), 0)
-  let d6  = pstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), v(vdd), v(vdd))
-  let d7  = nstress(v(track), v(x{$inst}.settle_n), v(x{$inst}.settle_mid))
-  let d8  = nstress(v(x{$inst}.track_late), v(x{$inst}.settle_mid), 0)
-  let d9  = pstress(v(track), v(x{$inst}.settle_n), v(vdd), v(vdd))
-  let d10 = pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd))
-  let d11 = nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0)
-  let d12 = pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd))
-  let d13 = nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0)
-  let d14 = pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd))
-  let d15 = nstress(v(x{$inst}.eq_gate), v({$inst}_topp), v({$inst}_topn))
-  let d16 = nstress(v(equalize), v(vdd), v(x{$inst}.eq_gate))
-  let d17 = nstress(v(x{$inst}.eq_n), v(x{$inst}.eq_gate), 0)
-  let d18 = pstress(v(equalize), v(x{$inst}.eq_n), v(vdd), v(vdd))
-  let d19 = nstress(v(equalize), v(x{$inst}.eq_n), 0)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-    let worst = worst * (stress ge d{$k}) + (base + {$k}) * (d{$k} gt stress)
-    let stress = larger(stress, d{$k})
-  end
-  let base = 100
-end
-let supply_volts = supply
-let sample = vector(length(time))
-
-* The worst device voltage counts only where it holds for 1 ns, so the
-* sub-nanosecond kicks past the rails at each logic edge drop out. The
-* hold applies to the greatest voltage over all devices, so kicks on
-* different devices that follow each other within 1 ns count together.
-linearize stress
-let n = length(stress)
-let held = stress[0, n - 6]
-let j = 1
-while j le 5
-  let held = smaller(held, stress[j, n - 6 + j])
-  let j = j + 1
-end
-let oxide_max_ratio = vecmax(held) / tran1.supply_volts
-print oxide_max_ratio
-
-* worst instant, the first sample within 1 uV of the held maximum
-let index = vector(length(held))
-let first = vecmin(index + n * (held lt vecmax(held) - 1u))
-let span = stress[first, first + 5]
-let offset = vecmin(vector(6) + 6 * (span gt vecmin(span) + 1u))
-let oxide_worst_time_ns = time[first + offset] * 1e9
-print oxide_worst_time_ns
-set moment = "$&oxide_worst_time_ns"
-
-* worst device, from the larger of the two simulated points around it
-setplot tran1
-let moment = $moment * 1e-9
-let before = vecmax(sample * (time le moment))
-let after = before + (before lt length(time) - 1)
-let pick = before + (after - before) * (stress[after] gt stress[before])
-let oxide_worst_device = worst[pick]
-print oxide_worst_device
-
-let number = 0
-foreach name $devices
-  let number = number + 1
-  if number eq oxide_worst_device
-    echo "oxide worst device: xsoft.$name"
-  end
-  if number + 100 eq oxide_worst_device
-    echo "oxide worst device: xstiff.$name"
+  let s_{$inst}_mc1    = nstress(v(track), v(x{$inst}.hold), 0)
+  let s_{$inst}_mc2    = pstress(v(track), v(x{$inst}.hold), v(vdd), v(vdd))
+  let s_{$inst}_mc3    = nstress(v(track), v(x{$inst}.delay_in), 0)
+  let s_{$inst}_mc4    = pstress(v(track), v(x{$inst}.delay_in), v(vdd), v(vdd))
+  let s_{$inst}_mc5    = nstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), 0)
+  let s_{$inst}_mc6    = pstress(v(x{$inst}.delay_out), v(x{$inst}.track_late), v(vdd), v(vdd))
+  let s_{$inst}_mc7    = nstress(v(track), v(x{$inst}.settle_n), v(x{$inst}.settle_mid))
+  let s_{$inst}_mc8    = nstress(v(x{$inst}.track_late), v(x{$inst}.settle_mid), 0)
+  let s_{$inst}_mc9    = pstress(v(track), v(x{$inst}.settle_n), v(vdd), v(vdd))
+  let s_{$inst}_mc10   = pstress(v(x{$inst}.track_late), v(x{$inst}.settle_n), v(vdd), v(vdd))
+  let s_{$inst}_mc11   = nstress(v(x{$inst}.settle_n), v(x{$inst}.settled), 0)
+  let s_{$inst}_mc12   = pstress(v(x{$inst}.settle_n), v(x{$inst}.settled), v(vdd), v(vdd))
+  let s_{$inst}_mc13   = nstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), 0)
+  let s_{$inst}_mc14   = pstress(v(x{$inst}.track_late), v(x{$inst}.hold_late), v(vdd), v(vdd))
+  let s_{$inst}_meq    = nstress(v(x{$inst}.eq_gate), v({$inst}_topp), v({$inst}_topn))
+  let s_{$inst}_meqf   = nstress(v(x{$inst}.eq_in), v(vdd), v(x{$inst}.eq_gate))
+  let s_{$inst}_meqd   = nstress(v(x{$inst}.eq_n), v(x{$inst}.eq_gate), 0)
+  let s_{$inst}_meqi_p = pstress(v(x{$inst}.eq_in), v(x{$inst}.eq_n), v(vdd), v(vdd))
+  let s_{$inst}_meqi_n = nstress(v(x{$inst}.eq_in), v(x{$inst}.eq_n), 0)
+  foreach name mc1 mc2 mc3 mc4 mc5 mc6 mc7 mc8 mc9 mc10 mc11 mc12 mc13 mc14 meq meqf meqd meqi_p meqi_n
+    set written = ( $written s_{$inst}_{$name} )
   end
 end
-let phase = moment
-set edge = "starts"
-foreach k 0 1 2 3 4 5 6
-  let rise = t{$k}
-  let fall = t{$k} + window
-  if moment ge rise
-    let phase = moment - rise
-    set edge = "rises in track $k"
-  end
-  if moment ge fall
-    let phase = moment - fall
-    set edge = "falls after track $k"
-  end
-end
-let phase_ns = phase * 1e9
-echo "oxide worst instant: $&phase_ns ns after TRACK $edge"
+
+* binary, whatever the start-up files set
+set filetype=binary
+write stress.raw $written
 .endc
 
 .end

@@ -29,17 +29,17 @@ C {lab_pin.sym} 320 0 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {0.55 kOhm at ss_cold. Two fingers with the top plate
 on the shared middle drain: half the junction that
 leaks into a plate held at -0.1 V at ff_hot} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MP2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l107 sig_type=std_logic lab=switch_p}
 C {lab_pin.sym} 580 0 0 0 {name=l108 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 620 30 0 0 {name=l109 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} 620 0 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MP3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l111 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} 880 0 0 0 {name=l112 sig_type=std_logic lab=pass_gate_p}
 C {lab_pin.sym} 920 30 0 0 {name=l113 sig_type=std_logic lab=base_stack_p}
 C {lab_pin.sym} 920 0 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MP4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MP4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l115 sig_type=std_logic lab=base_stack_p}
 C {lab_pin.sym} 1180 0 0 0 {name=l116 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 1220 30 0 0 {name=l117 sig_type=std_logic lab=VSS}
@@ -76,14 +76,14 @@ C {lab_pin.sym} 2680 0 0 0 {name=l136 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 2720 30 0 0 {name=l137 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} 2720 0 0 0 {name=l138 sig_type=std_logic lab=VDD}
 T {low threshold for the start at ss_cold} 2740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP10 W=0.6 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP10 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l140 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 20 230 0 0 {name=l141 sig_type=std_logic lab=lift_p}
 C {lab_pin.sym} 20 200 0 0 {name=l142 sig_type=std_logic lab=VDD}
-T {holds the pass gate until the
-kick, and leaks little at ff_hot} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP11 W=0.6 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide and short, lifts the pass gate at
+hold before the capacitor drains the base} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP11 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l143 sig_type=std_logic lab=lift_p}
 C {lab_pin.sym} 280 200 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 230 0 0 {name=l145 sig_type=std_logic lab=pass_gate_p}
@@ -151,17 +151,17 @@ C {lab_pin.sym} 920 400 0 0 {name=l181 sig_type=std_logic lab=VSS}
 T {0.55 kOhm at ss_cold. Two fingers with the top plate
 on the shared middle drain: half the junction that
 leaks into a plate held at -0.1 V at ff_hot} 940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l182 sig_type=std_logic lab=switch_n}
 C {lab_pin.sym} 1180 400 0 0 {name=l183 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1220 430 0 0 {name=l184 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 1220 400 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l186 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 1480 400 0 0 {name=l187 sig_type=std_logic lab=pass_gate_n}
 C {lab_pin.sym} 1520 430 0 0 {name=l188 sig_type=std_logic lab=base_stack_n}
 C {lab_pin.sym} 1520 400 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MN4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MN4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l190 sig_type=std_logic lab=base_stack_n}
 C {lab_pin.sym} 1780 400 0 0 {name=l191 sig_type=std_logic lab=hold_late}
 C {lab_pin.sym} 1820 430 0 0 {name=l192 sig_type=std_logic lab=VSS}
@@ -198,14 +198,14 @@ C {lab_pin.sym} 280 600 0 0 {name=l211 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} 320 630 0 0 {name=l212 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 320 600 0 0 {name=l213 sig_type=std_logic lab=VDD}
 T {low threshold for the start at ss_cold} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MN10 W=0.6 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MN10 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l214 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 600 0 0 {name=l215 sig_type=std_logic lab=settled}
 C {lab_pin.sym} 620 630 0 0 {name=l216 sig_type=std_logic lab=lift_n}
 C {lab_pin.sym} 620 600 0 0 {name=l217 sig_type=std_logic lab=VDD}
-T {holds the pass gate until the
-kick, and leaks little at ff_hot} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MN11 W=0.6 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide and short, lifts the pass gate at
+hold before the capacitor drains the base} 640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MN11 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l218 sig_type=std_logic lab=lift_n}
 C {lab_pin.sym} 880 600 0 0 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 630 0 0 {name=l220 sig_type=std_logic lab=pass_gate_n}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l271 sig_type=std_logic lab=track_late}
 C {lab_pin.sym} -20 1000 0 0 {name=l272 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 20 1030 0 0 {name=l273 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l274 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MC6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MC6 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 970 0 0 {name=l275 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1000 0 0 {name=l276 sig_type=std_logic lab=delay_out}
 C {lab_pin.sym} 320 1030 0 0 {name=l277 sig_type=std_logic lab=track_late}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 900 1230 0 0 {name=l320 sig_type=std_logic lab=VSS}
 T {wire estimate} 940 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MEQF W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l401 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1500 0 0 {name=l402 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} -20 1500 0 0 {name=l402 sig_type=std_logic lab=eq_in}
 C {lab_pin.sym} 20 1530 0 0 {name=l403 sig_type=std_logic lab=eq_gate}
 C {lab_pin.sym} 20 1500 0 0 {name=l404 sig_type=std_logic lab=VSS}
 T {follower: eq_gate rises to VDD less a threshold, so the
@@ -380,12 +380,36 @@ C {lab_pin.sym} 320 1500 0 0 {name=l408 sig_type=std_logic lab=VSS}
 T {discharges eq_gate when EQ falls} 340 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MEQI_P W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l409 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 1500 0 0 {name=l410 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 580 1500 0 0 {name=l410 sig_type=std_logic lab=eq_in}
 C {lab_pin.sym} 620 1530 0 0 {name=l411 sig_type=std_logic lab=eq_n}
 C {lab_pin.sym} 620 1500 0 0 {name=l412 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MEQI_N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l413 sig_type=std_logic lab=eq_n}
-C {lab_pin.sym} 880 1500 0 0 {name=l414 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 880 1500 0 0 {name=l414 sig_type=std_logic lab=eq_in}
 C {lab_pin.sym} 920 1530 0 0 {name=l415 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1500 0 0 {name=l416 sig_type=std_logic lab=VSS}
 T {EQ inverted for the discharge} 640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1500 0 0 {name=REQ L=4.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=l501 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 1200 1530 0 0 {name=l502 sig_type=std_logic lab=eq_in}
+C {lab_pin.sym} 1180 1500 0 0 {name=l503 sig_type=std_logic lab=VSS}
+T {with CEQI, takes the kit buffer's overshoot
+off EQ before the follower and the inverter} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=CEQI model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1470 0 0 {name=l504 sig_type=std_logic lab=eq_in}
+C {lab_pin.sym} 1500 1530 0 0 {name=l505 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1500 0 0 {name=CEQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 0 {name=l506 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 1800 1530 0 0 {name=l507 sig_type=std_logic lab=VSS}
+T {holds eq_n within the supply
+while EQ switches} 1840 1540 0 0 0.2 0.2 {}
+T {twice the logic size, holds track_late
+at VDD while delay_out ramps} 340 1040 0 0 0.2 0.2 {}
+T {narrow, so the precharged gate cannot
+pull the held base below 0 V} 640 40 0 0 0.2 0.2 {}
+T {wide, holds the base at 0 V
+against MP2 until the kick} 940 40 0 0 0.2 0.2 {}
+T {narrow, so the precharged gate cannot
+pull the held base below 0 V} 1240 440 0 0 0.2 0.2 {}
+T {wide, holds the base at 0 V
+against MN2 until the kick} 1540 440 0 0 0.2 0.2 {}

@@ -891,12 +891,16 @@ overshoots its own rail by 21 mV. The row stays open.
 4.11 What sets the oxide figure
 -------------------------------
 
-The frontend bench prints the device and the instant that set the oxide
-figure. The figure holds each value for 1 ns, and the hold is taken over
+The frontend bench printed the device and the instant that set the oxide
+figure. The figure held each value for 1 ns, and the hold was taken over
 the greatest voltage of all devices, so kicks on different devices that
-follow each other within 1 ns count together. Chains of such kicks at the
-logic edges set the figure, and no single device is held past the supply.
-Before the changes of note 4.12, in schematic runs at reltol 1e-4, the
+followed each other within 1 ns counted together. This note said that
+chains of such kicks set the figure and that no single device was held
+past the supply. That was wrong. Taken device by device with the same
+hold (note 4.18), the design of note 4.17 held MN5 of the stiff front end
+at 1.0059 VDD at tt and 1.0328 at ss_cold, and only at ff_hot did a chain
+set the bench's 1.0012, where no single device passed 1.00015. Before the
+changes of note 4.12, in schematic runs at reltol 1e-4, the
 figure was set by xsoft MC11 at tt (1.0020, 3.6 ns after TRACK rises),
 xstiff MC8 at ss_cold (1.0032, 3.0 ns after TRACK falls), xsoft MC11 at
 ff_hot (1.0010) and xstiff MN5 at ss, 1.62 V, -40 C with low passives
@@ -1164,6 +1168,133 @@ sampling errors are unchanged (0.111, 0.003 and 0.001 LSB of droop; 0.339,
 0.231 and 0.157 LSB of error at ff_hot, tt and ss_cold). Before the
 benches spanned -0.1 to 1.3 V the oxide figure was 1.0006, 1.0014 and
 1.0015 (note 4.11); the oxide row stays on the pending list.
+
+4.18 Oxide stress device by device
+----------------------------------
+
+The frontend bench writes the stress of each of its 98 devices to
+``stress.raw``, and its post script, ``measure/oxide_stress.py``, takes
+each device on its own. For each it prints the peak, the time spent above
+the supply by more than the figure's resolution, and the held stress, the
+greatest level that the device keeps without a break for the hold, with
+the record taken as linear between the simulator's points. The bench's
+figure is the greatest held stress of any device. Every device's line is
+in the run's ``post.log``.
+
+Hold. The bench was run at its reltol of 1e-5 and at 1e-6, with the same
+design, at tt and ss_cold (``signoff sim signoff/brasa.toml frontend`` and
+the same deck at reltol 1e-6, schematic, 2026-12-25). The greatest unheld
+peaks of the two runs agree within 2e-4 of the supply, and so do their
+figures at every hold from 0.001 to 1 ns, so no hold is needed against
+numerical ringing. The bench holds each device for 0.01 ns, below the
+0.1 ns edges of the kit buffers, and prints its figure to 1e-3 of the
+supply. At each corner the figure lies within 3e-4 of the supply below the
+greatest unheld peak, which is all that the hold hides.
+
+Causes. With the hold this short, the figure follows the fastest kicks of
+each device. At the start of hold the gate is discharged while MP6 still
+joins the capacitor to it, so the floating base dips below the input and
+MN9 and MP9, whose gates go to VDD at once, see it (1.17 VDD at tt and
+ss_cold). At the start of track the precharged gate turns MP2 on against
+the base reset, and at ss_cold the slow kick then leaves the base below
+0 V while the charge gate follows it, so MN5 and MP5 see 1.03 VDD for
+several nanoseconds. The kit buffer on EQ overshoots its rail by 81 mV for
+0.1 ns at ss_cold, and the EQ inverter's output eq_n overshoots by 100 mV
+when EQ rises. track_late overshoots by 2 to 3 mV for a whole nanosecond
+while delay_out ramps, as note 4.11 found.
+
+Attempts. Each of the following was run on a copy of the bench cut to its
+first 25 us (tracks 0 to 2, both ends of the input range on each side) at
+each corner, and read device by device at a hold of 1 ns and of 0.01 ns.
+The figures in the following table are ratios of the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 9 9 9 9 9 9
+
+   * - Attempt
+     - Change
+     - tt, 1 ns
+     - ss_cold, 1 ns
+     - ff_hot, 1 ns
+     - tt, 0.01 ns
+     - ss_cold, 0.01 ns
+     - ff_hot, 0.01 ns
+   * - none
+     - design of note 4.17
+     - 1.0059
+     - 1.0328
+     - 1.0002
+     - 1.172
+     - 1.174
+     - 1.156
+   * - 1
+     - lift MP10, MP11 to W = 1.5, L = 0.15 um; MC6 to W = 1.68 um
+     - 1.0033
+     - 1.0320
+     - 1.0003
+     - 1.043
+     - 1.081
+     - 1.026
+   * - 2
+     - 1, with kick MP9 to W = 1, L = 0.35 um, MP6 to L = 0.15 um,
+       MP2 to W = 0.5 um, reset MP3, MP4 to W = 2 um, MC7, MC8 to
+       W = 1.68 um
+     - 1.0009
+     - 1.0016
+     - 1.0001
+     - 1.081
+     - 1.109
+     - 1.039
+   * - 3
+     - 2, with the base reset held through the kick by a second reset
+       device on an RC-delayed copy of settle_n
+     - 1.0009
+     - 1.0019
+     - 1.0002
+     - 1.097
+     - 1.122
+     - 1.055
+   * - kept
+     - 1, with MP2 to W = 0.5 um, reset MP3, MP4 to W = 2 um, an RC
+       filter (5 kOhm poly, 2 x 2 um MIM) on EQ and a 4 x 4 um MIM on
+       eq_n
+     - 1.0008
+     - 1.0015
+     - 1.0003
+     - 1.020
+     - 1.039
+     - 1.015
+
+The stronger lift of attempt 1 raises the pass gate sooner at the start
+of hold and cuts the dip's stress from 1.17 to 1.04 VDD at ss_cold, which
+leaves the EQ kicks on top. Attempt 2 ends
+the kick before the base leaves 0 V at ss_cold and removes the long stress
+on MN5, but its wider kick device still conducts while the lift rises at
+the start of hold and deepens the dip, and attempt 3, whose added inverter loads settled,
+deepens it further. The kept design takes from attempt 2 only the narrow MP2
+and the wide reset, which hold the base at 0 V against the precharged gate
+without the stronger kick, and filters EQ. Variants with the discharge
+gated by a NOR of TRACK and settled, with no precharge, with the reset
+enabled by settle_n or by delay_out, and with the NAND's inputs swapped
+were worse or broke the kick, and were dropped.
+
+Result. The whole bench on the kept design gives 1.020 at tt (MN5 at the start
+of track 4), 1.039 at ss_cold (MN9 at the start of the hold after track 0)
+and 1.015 at ff_hot (MC12, the inverter that drives settled, at the start
+of track 0), with ``signoff sim signoff/brasa.toml frontend`` at each
+corner on 2026-12-25. At a hold of 1 ns the same runs give 1.0007, 1.0018
+and 1.0003. The sampling bench gives errors of 0.133, 0.092 and 0.268 LSB
+at tt, ss_cold and ff_hot, against 0.231, 0.157 and 0.339 before, and a
+droop of 0.003, 0.002 and 0.087 LSB, and the gate drive stays at 0.899 VDD
+or more. What is left is the switching overshoot of
+ordinary gates: an inverter's output passes its rail by the share of its
+input's edge that couples through the gate-drain capacitance, 1 to 3 % of
+VDD for 10 to 100 ps here (MC10 to MC12, settle_n and settled), and the
+bootstrapped nodes follow the kick's edges in the same way. Only a hold
+near 1 ns, which the tighter runs do not justify, hides these, so the row
+is out of reach of sizing and stays on the pending list with the kept
+design's figures.
 
 5. Model
 ========

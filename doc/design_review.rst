@@ -9,8 +9,9 @@ C4 come from a second reading of the plan, rows D1 to D7 from a review
 of the first whole converter, which ran its benches and cases beyond them,
 rows D8 to D10 from runs of the drawn array and of the power-up, and rows
 E1 to E6 from the model, the controller's flow, the whole-macro power and
-the converter's sign-off time, and rows F1 to F5 from a review of the
-converter's code widths, its reference and its front-end benches. A cover marked *pending* names a
+the converter's sign-off time, rows F1 to F5 from a review of the
+converter's code widths, its reference and its front-end benches, and rows
+G1 and G2 from a review of the oxide figure and of the trim bank's place. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -338,3 +339,22 @@ The findings and their covers are listed in the following table.
      - Section 4 of the datasheet states the reset's effect; C2 and C4
        name their covers.
      - Reset bench (``benches/logic/reset_bench.sv``).
+   * - G1
+     - The oxide figure held the greatest voltage over all devices for
+       1 ns, so kicks on different devices added up, while the hold hid a
+       dip of the bootstrap base at the start of hold that put MN9 and MP9
+       at about 1.12 VDD for 0.25 to 0.63 ns. Taken device by device, a
+       single gate driven by track_late set the figure at ss_cold, because
+       track_late overshot the supply for 1.4 to 2.9 ns when TRACK fell,
+       where note 4.11 said that no single device was held past it.
+     - serious
+     - Each device is taken on its own, with its unheld peak and its time
+       above the supply printed, and a hold of 0.01 ns on which runs at
+       reltol 1e-5 and 1e-6 agree within 2e-4. A stronger lift, a narrower
+       input-to-base device, a wider base reset and an RC filter on EQ
+       take the figure from 1.17 to 1.039 VDD at this hold. Three
+       attempts and the kept design are in design note 4.18, and note
+       4.11 is corrected. The row stays pending.
+     - Locked row ``oxide_stress`` at every corner (pending);
+       ``tests/test_oxide_stress.py`` and ``tests/test_frontend_deck.py``;
+       ``make crossings``.

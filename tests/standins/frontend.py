@@ -16,7 +16,7 @@ TRACKS = [2e-6 + k * CYCLE for k in range(6)] + [2e-6 + 5 * CYCLE + 1e-3]
 # every internal net that the bench probes
 SIDE_NETS = ["switch", "gate", "base", "base_stack", "boost", "charge_gate", "pass_gate", "lift", "gate_stack"]
 SHARED_NETS = ["hold", "hold_late", "delay_in", "delay_out", "track_late", "settle_n", "settle_mid", "settled",
-               "eq_gate", "eq_n"]
+               "eq_gate", "eq_n", "eq_in"]
 
 # the kit buffers that the benches put between their sources and the
 # blocks, as ideal followers
@@ -35,24 +35,28 @@ class Net:
         self.baseline = baseline
         self.segments = []
 
-    def set(self, start, stop, value):
-        self.segments.append((start, stop, value))
+    def set(self, start, stop, value, edge=EDGE):
+        self.segments.append((start, stop, value, edge))
         return self
 
     def value(self, time):
         level = self.baseline
-        for start, stop, value in self.segments:
+        for start, stop, value, _ in self.segments:
             if start <= time < stop:
                 level = value
         return level
 
     def pwl(self):
-        bounds = sorted({edge for segment in self.segments for edge in segment[:2]})
+        edges = {}
+        for start, stop, _, edge in self.segments:
+            for bound in (start, stop):
+                edges[bound] = min(edge, edges.get(bound, edge))
         points = [(0.0, self.value(0.0))]
-        for bound in bounds:
-            points.append((bound, self.value(bound - EDGE / 2)))
-            points.append((bound + EDGE, self.value(bound + EDGE / 2)))
-        return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+        for bound in sorted(edges):
+            edge = edges[bound]
+            points.append((bound, self.value(bound - edge / 2)))
+            points.append((bound + edge, self.value(bound + edge / 2)))
+        return " ".join(f"{time:.15g} {value:.6g}" for time, value in points)
 
 
 class FrontEnd:
