@@ -1287,7 +1287,13 @@ corner on 2026-12-25. At a hold of 1 ns the same runs give 1.0007, 1.0018
 and 1.0003. The sampling bench gives errors of 0.133, 0.092 and 0.268 LSB
 at tt, ss_cold and ff_hot, against 0.231, 0.157 and 0.339 before, and a
 droop of 0.003, 0.002 and 0.087 LSB, and the gate drive stays at 0.899 VDD
-or more. What is left is the switching overshoot of
+or more. At the five crossings of ``make crossings`` (run with
+``CROSSING_BENCHES="frontend sampling"`` on 2026-12-25) the oxide figure is
+1.024 at ff, 1.62 V, 125 C, 1.053 at ss, 1.62 V, -40 C with low passives,
+1.009 at ff, 1.98 V, 125 C with high passives, 1.046 at ss, 1.62 V, 125 C
+and 1.020 at ff, 1.62 V, -40 C, set by MN9 at all but the third (MC12),
+and the sampling errors are 0.09 to 0.39 LSB with a droop of at most
+0.107 LSB. What is left is the switching overshoot of
 ordinary gates: an inverter's output passes its rail by the share of its
 input's edge that couples through the gate-drain capacitance, 1 to 3 % of
 VDD for 10 to 100 ps here (MC10 to MC12, settle_n and settled), and the
