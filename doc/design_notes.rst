@@ -664,6 +664,239 @@ decoupling to VDD, gives a decision bias of 0.763 LSB at ff_hot, and
 0.098 and 0.055 LSB at tt and ss_cold, where the latch averages over the
 lift.
 
+2.11 Trim bank on the integrating outputs
+-----------------------------------------
+
+The trim bank is placed on the StrongARM outputs (out_pos, out_neg), as
+the specification words it. The two 7 x 7 um MIM integration capacitors
+of note 2.1 are placed on the outputs with it, and the drains keep only
+their device and wire capacitance. The tail is a W = 1 um, L = 1 um
+device that limits the current, in place of the 10 um switch, and the
+varactors are twice as wide as on the drains (W 0.84 um, L 0.3 um, with
+1, 2, 4 and 8 units a side).
+
+The design follows from the likely cause of the spread in note 2.8. With
+the integration capacitors on the drains, the outputs move only once the
+drains have passed the latch PMOS threshold. By then the input difference
+has been integrated on the drains and reaches the outputs with the drain
+stage's gain, while a capacitance on the outputs acts through the
+outputs' own integration alone. The step of a bank on the outputs is then
+the step on the drains divided by that gain, which grows with the
+threshold and with the input pair's gm/I, and both fall as the
+temperature rises. With the capacitors on the outputs the drains rise at
+once to a PMOS gate voltage above the outputs, and the outputs are the
+integrating nodes. The step then depends on the bank's share of the
+output capacitance and on the pair's I/gm, as it did on the drains.
+
+Two designs were recorded. Design A moves the integration capacitors to
+the outputs and keeps the 10 um tail switch and the varactors of the
+bank on the drains (W 0.42 um). Design B, the one described above, adds
+the current-limiting tail. Their figures are given in the following
+table, each from one of these runs on the schematic on 2026-12-25:
+
+- sweep: ``signoff sim signoff/brasa.toml comparator_sweep --corner
+  CORNER -j 1`` at tt, ss_cold and ff_hot
+- temperatures: ``signoff sim signoff/brasa.toml comparator --corner tt
+  --samples 0 --at temp=-40,125 -j 1``
+- span: ``signoff sim signoff/brasa.toml comparator --corner tt -j 4``,
+  three sigma of 20 mismatch samples
+- drift-span: ``make drift-span``
+- drift: ``signoff sim signoff/brasa.toml drift --corner tt -j 3``, the
+  worst of three samples at -40 C and 125 C
+- noise: ``signoff sim signoff/brasa.toml comparator_noise --corner
+  CORNER -j 1``
+- system: ``signoff sim signoff/brasa.toml system --corner CORNER -j 1``
+- bias: ``signoff sim signoff/brasa.toml decision_bias --corner ff_hot
+  -j 1``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 22 16
+
+   * - Figure
+     - Design A
+     - Design B
+     - Run
+   * - Trim step at tt, ss_cold, ff_hot (LSB)
+     - 0.777, 0.329, 1.481
+     - 0.727, 0.350, 1.186
+     - sweep
+   * - Trim step at tt, -40 C and 125 C (LSB)
+     - 0.628, 1.008
+     - 0.613, 0.873
+     - temperatures
+   * - Monotonic at tt, ss_cold, ff_hot
+     - 1, 1, 1
+     - 1, 1, 1
+     - sweep
+   * - Raise and lower at tt (LSB)
+     - 11.68, 11.63
+     - 10.88, 10.93
+     - sweep
+   * - Raise and lower at ss_cold (LSB)
+     - 4.91, 4.96
+     - 5.28, 5.23
+     - sweep
+   * - Raise and lower at ff_hot (LSB)
+     - 22.24, 22.19
+     - 17.77, 17.81
+     - sweep
+   * - Decision at tt, ss_cold, ff_hot (ns)
+     - 8.94, 29.08, 5.97
+     - 28.05, 75.10, 19.64
+     - sweep
+   * - Held at tt, ss_cold, ff_hot
+     - 1, 1, 1
+     - 1, 1, 1
+     - sweep
+   * - Hysteresis at tt, ss_cold, ff_hot (LSB)
+     - -0.0002, 0.0066, 0.0033
+     - 0.0000, 0.0000, 0.0000
+     - sweep
+   * - Offset over the half-span, three sigma
+     - -0.348
+     - -0.397
+     - span
+   * - Worst offset at -40 C and at 125 C far into the span (LSB)
+     - +2.41, -3.55
+     - +2.10, -2.13
+     - drift-span
+   * - Worst offset drift of the row's samples (LSB)
+     - -0.90
+     - -0.74
+     - drift
+   * - Noise at tt, ss_cold, ff_hot (uV rms)
+     - 496, 384, 610
+     - 390, 314, 446
+     - noise
+   * - Integration window at tt, ss_cold, ff_hot (ns)
+     - 1.14, 3.37, 0.65
+     - 5.56, 12.01, 3.80
+     - noise
+   * - Model SNDR at tt, ss_cold, ff_hot (dB)
+     - 59.30, 60.03, no value
+     - 60.01, 60.44, 59.65
+     - system
+   * - Decision bias at ff_hot (LSB)
+     - 0.153
+     - 0.056
+     - bias
+
+Design A failed at ff_hot. Its outputs reach a tenth of the supply
+0.65 ns after the clock edge, and the system bench refuses a window
+shorter than the 1 ns at which its reference-lift table starts, so the
+sndr row has no value there. The cause is the short window. Nothing
+delays the outputs once the drains carry no capacitor, and behind the
+10 um tail switch the pair charges them within a nanosecond at ff_hot.
+The fix is design B's tail, which limits the current and lengthens the
+window to 3.80 ns at ff_hot. It also brings the step close to that of
+the bank on the drains in note 2.8 (0.60, 0.73 and 0.88 LSB at -40 C,
+27 C and 125 C, 0.33 LSB at ss_cold and 1.14 LSB at ff_hot). With the
+varactors of design A the limited current halved the step (0.375 LSB at
+27 C in a trial run), so design B's varactors are twice as wide.
+
+Design B is the better of the two and holds every trim and comparator
+row. At tt the step moves 1.42 times from -40 C to 125 C, against 1.61
+times for design A, 1.47 times for the bank on the drains and 2.9 times
+in note 2.8. Across the corners it spreads 3.4 times, against 4.5, 3.5
+and 8.8 times.
+
+Its costs are the decision and the noise estimate. The decisions take
+28.1 ns at tt and 75.1 ns at ss_cold, against 7.3 ns at tt with the bank
+on the drains and the project's 100 ns row. The noise deck reads 390, 314 and
+446 uV rms at tt, ss_cold and ff_hot, against 191, 117 and 313 uV for the
+bank on the drains, and the model's SNDR falls from 60.94, 61.17 and
+60.43 dB in run D to 60.01, 60.44 and 59.65 dB. Note that the deck was written
+for integration on the drains. It holds the drains through 1 kS at their
+mid-window voltage, 737 mV at tt against 353 mV, where the latch PMOS
+conducts, and the hold then counts that device's noise as if the drains
+were a low-impedance node. Its figure for this design was not checked
+another way.
+
+At ff_hot, where the decision is fastest, a copy of design B's sweep deck
+at reltol 1e-6, made by hand from that run's deck, gave the same step of
+1.1858 LSB, raise and lower within 0.004 LSB, a decision of 19.83 ns
+against 19.64 ns, and trip points within the search's last move of
+62.5 uV. The copy of design A's deck gave the same agreement.
+
+``make drift-span`` gave the figures in the following table. At -25 mV
+the search ended at codes 12 to 14, short of the end of the span, so the same
+procedure was also run at -29 mV for design A and at -27 mV for design B
+(``signoff sim signoff/brasa.toml drift --corner tt --samples 2 -j 4
+--at input_offset=OFFSET``, with -j 2 for design B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 12 10 10
+
+   * - Added offset
+     - Sample
+     - A code
+     - A, -40 C (LSB)
+     - A, 125 C (LSB)
+     - B code
+     - B, -40 C (LSB)
+     - B, 125 C (LSB)
+   * - +9.3 mV
+     - 1
+     - 22 (+6)
+     - -0.90
+     - +0.30
+     - 21 (+5)
+     - -0.63
+     - +0.21
+   * - +9.3 mV
+     - 2
+     - 21 (+5)
+     - -0.79
+     - +0.71
+     - 21 (+5)
+     - -1.09
+     - -0.09
+   * - -25 mV
+     - 1
+     - 12 (-12)
+     - +2.21
+     - -3.55
+     - 14 (-14)
+     - +2.01
+     - -2.13
+   * - -25 mV
+     - 2
+     - 13 (-13)
+     - +2.41
+     - -2.98
+     - 13 (-13)
+     - +2.10
+     - -1.63
+   * - -29 mV (A), -27 mV (B)
+     - 1
+     - 14 (-14)
+     - +2.71
+     - -3.83
+     - 15 (-15)
+     - +2.30
+     - -2.09
+   * - -29 mV (A), -27 mV (B)
+     - 2
+     - 15 (-15)
+     - +2.87
+     - -3.23
+     - 14 (-14)
+     - +2.41
+     - -1.59
+
+For design B the worst case is +2.41 LSB at
+-40 C, inside the specification's 5 LSB, and at code 15 the offset moves
+by +2.30 LSB at -40 C and -2.09 LSB at 125 C. The bank on the drains
+moved by +3.10 and -0.66 LSB at code 15 (note 2.9), and design A by
++2.87 and -3.23 LSB.
+
+With the planted fault ``tests/faults/trim_sign_backwards.patch``
+applied, design B's sweep at tt read -10.88 and -10.93 LSB for raise and
+lower and 0 for monotonic. The telemetry, trim, widths, convergence,
+agreement, startup and power benches were not rerun with design B.
+
 3. DAC
 ======
 
