@@ -512,9 +512,9 @@ offset drift row of 5 LSB, while the bank on the drains moves it by
 2.3 LSB. A likely reason is that the outputs only start to move once the
 drains have passed the latch PMOS threshold, so a capacitance there acts
 through the latch's own gain, which changes with temperature and corner
-far more than the integration on the 100 fF drain capacitors. The bank stays on the drains,
-and the place of the bank stays on the pending list as a deviation from
-the specification's wording.
+far more than the integration on the 100 fF drain capacitors. The bank
+stayed on the drains until the integration capacitors were moved to the
+outputs with it (note 2.11).
 
 2.9 Drift of a part trimmed far into its span
 ---------------------------------------------
@@ -894,8 +894,13 @@ moved by +3.10 and -0.66 LSB at code 15 (note 2.9), and design A by
 
 With the planted fault ``tests/faults/trim_sign_backwards.patch``
 applied, design B's sweep at tt read -10.88 and -10.93 LSB for raise and
-lower and 0 for monotonic. The telemetry, trim, widths, convergence,
-agreement, startup and power benches were not rerun with design B.
+lower and 0 for monotonic. At the five crossings of ``make crossings``
+(run with ``CROSSING_BENCHES=comparator_sweep`` on 2026-12-25) design B
+decides in 23.6 to 61.6 ns, the slowest at ss, 1.62 V, -40 C with low
+passives, holds its decision, stays monotonic and raises and lowers the
+trip point by 6.3 to 14.8 LSB. Its step there is 0.42 to 0.99 LSB, outside
+the 27 C window at three of them, as for the bank on the drains in note
+4.15.
 
 3. DAC
 ======

@@ -358,3 +358,17 @@ The findings and their covers are listed in the following table.
      - Locked row ``oxide_stress`` at every corner (pending);
        ``tests/test_oxide_stress.py`` and ``tests/test_frontend_deck.py``;
        ``make crossings``.
+   * - G2
+     - The trim bank sat on the input pair's drains, not on the StrongARM
+       outputs as the specification words it, after one design on the
+       outputs whose step moved 8.8 times across corners; its drift far
+       into the span at 125 C (7.2 LSB) was arithmetic, not a run.
+     - serious
+     - The bank and the two integration capacitors are on the outputs, and
+       the tail is a W = 1, L = 1 device that limits the current. The step
+       is 0.727 LSB at tt and moves 1.42 times from -40 C to 125 C (design
+       note 2.11, designs A and B).
+     - Rows ``trim_step``, ``trim_monotonic``, ``trim_raise``,
+       ``trim_lower``, ``trim_span``, ``offset_drift`` and
+       ``comparator_decision``; ``make drift-span`` (worst 2.41 LSB at
+       -40 C); planted fault ``tests/faults/trim_sign_backwards.patch``.
