@@ -19,8 +19,9 @@ up split into halves that start at VREF and VSS, so the top plates stay at
 the input common mode during the search, and about 48 pF of MOS and
 stacked MIM capacitance decouples VREF inside the macro. A StrongARM
 comparator with a
-low-threshold PMOS input pair and a capacitive trim bank on the input
-pair's drains compares the top plates. A synchronous controller in
+low-threshold PMOS input pair, a current-limiting tail and its integration
+capacitors and capacitive trim bank on the latch outputs compares the top
+plates. A synchronous controller in
 sky130_fd_sc_hd cells makes one decision a cycle, MSB first, and a
 conversion takes 14 cycles of a 1.4 MHz clock.
 
@@ -485,7 +486,8 @@ and the SFDR against the largest other bin is 82.5, 81.9 and 81.5 dBc.
 The trim code is signed. TRIM[4] = 1 raises the 511 to 512 transition and
 TRIM[4] = 0 lowers it, and TRIM[3:0] sets the magnitude in 15 steps of
 0.73 LSB at 27 C typical (S). The trim bank is a set of binary-weighted
-capacitors on the drains of the comparator's input pair.
+PMOS varactors on the comparator's latch outputs, beside the outputs'
+integration capacitors (design note 2.11).
 
 The production procedure runs at 27 C with zero differential input at the
 pins and one conversion a step:

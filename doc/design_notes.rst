@@ -664,6 +664,19 @@ decoupling to VDD, gives a decision bias of 0.763 LSB at ff_hot, and
 0.098 and 0.055 LSB at tt and ss_cold, where the latch averages over the
 lift.
 
+With the comparator of note 2.11 the decision bias no longer shows the
+fault. In a CI run of commit aff0a9a it read 0.042, 0.031 and
+0.054 LSB at tt, ss_cold and ff_hot with the patch applied, the same as
+without it to 1e-4 LSB, and the fault check failed. The integrating
+outputs and the current-limited tail no longer carry VREF's lift into the
+decisions with the sign of the MSB, although the lift itself is still
+there: the system bench on the patched copy reads 1.65 mV over the
+integration window at ff_hot (``signoff sim signoff/brasa.toml system
+--corner ff_hot``, 2026-12-25), against 0.10, 0.04 and 0.18 mV with the
+decoupling in that CI run. The project row ``reference_lift`` holds that lift to
+0.59 mV (0.25 LSB) at every corner, and the planted fault is now judged
+by it.
+
 2.11 Trim bank on the integrating outputs
 -----------------------------------------
 

@@ -298,8 +298,10 @@ The findings and their covers are listed in the following table.
        note 2.10).
      - Project rows ``decision_bias`` (0.25 LSB), ``widths_narrowest``
        (0.5 LSB) and ``widths_agreement`` (0.25 LSB) at every corner;
-       planted fault ``tests/faults/decap_on_vdd.patch``, caught by
-       ``decision_bias``; quarter-scale widths in ``make widths-quarter``.
+       project row ``reference_lift`` (0.59 mV), which catches the planted
+       fault ``tests/faults/decap_on_vdd.patch`` since the comparator of
+       design note 2.11 no longer turns the lift into a decision bias;
+       quarter-scale widths in ``make widths-quarter``.
    * - F2
      - The convergence row left out ff_hot, where the latch regenerates
        fastest, and its inputs sat near code 410, away from the midscale
