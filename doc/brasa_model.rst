@@ -144,7 +144,7 @@ its corner, as shown in the following table.
 ==========
 
 The system bench of the sign-off run that ``.ci/run`` made on 2026-12-25
-at commit dc019dc (run D in the datasheet) converts a 4096-point record
+at commit 655ce2a (run E in the datasheet) converts a 4096-point record
 of a -1 dBFS sine on bin 409 at 100 kS/s (9.99 kHz) after the tester trim
 search. The figures in the following table come from the model, with
 parameters from the extracted array and the schematics of the other
@@ -159,9 +159,9 @@ blocks.
      - ss_cold
      - ff_hot
    * - SNDR (dB)
-     - 60.94
-     - 61.17
-     - 60.43
+     - 60.02
+     - 60.46
+     - 59.56
    * - Signal (dBFS)
      - -0.57
      - -0.64
@@ -169,39 +169,39 @@ blocks.
    * - Gain error from charge sharing (%)
      - 5.29
      - 4.43
-     - 6.41
+     - 6.38
    * - Worst weight error (LSB)
      - 0.011
      - 0.009
      - 0.013
    * - Track time constant (ns)
-     - 170
-     - 163
-     - 178
+     - 160
+     - 153
+     - 173
    * - Offset (mV)
-     - 0.053
-     - -0.052
      - -0.054
+     - -0.052
+     - 0.053
    * - Trim step, raise and lower (mV)
-     - 1.70, 1.71
-     - 0.77, 0.76
-     - 2.68, 2.68
+     - 1.71, 1.70
+     - 0.82, 0.82
+     - 2.78, 2.78
    * - Comparator noise (uV rms)
-     - 191
-     - 117
-     - 313
+     - 390
+     - 314
+     - 446
    * - Integration window (ns)
-     - 3.2
-     - 11.7
-     - 1.5
+     - 5.6
+     - 12.0
+     - 3.8
    * - Decision shift after a high and a low MSB (mV)
-     - +0.264, -0.210
-     - +0.184, -0.130
-     - -0.084, +0.138
-   * - VREF lift over the integration window, printed only (mV)
-     - 0.31
-     - 0.13
-     - 0.46
+     - +0.044, -0.098
+     - +0.073, -0.019
+     - +0.127, -0.073
+   * - VREF lift over the integration window (mV)
+     - 0.10
+     - 0.04
+     - 0.18
 
 The signal reads above -1 dBFS by the gain error, because the codes span
 more than the input. The comparator noise is an estimate: ngspice has no
@@ -209,15 +209,19 @@ periodic noise analysis and its devices are silent in transient, so the
 deck takes the input-referred density of .noise with the StrongARM held at
 its mid-window bias and averages it over the integration window. A run at
 reltol 1e-6 with a tenfold shorter step and ten times the frequency points
-gave 191.9 uV against 191.4 uV at tt. The latch's own noise while it
-regenerates is not counted.
+gave 191.9 uV against 191.4 uV at tt with the comparator of run D. The
+latch's own noise while it regenerates is not counted. With the
+comparator integrating on its outputs (design note 2.11) the drains sit
+at 737 mV in that bias, where the latch PMOS
+conducts, so the estimate may overstate the noise; it was not checked
+another way.
 
-The agreement bench of run D gives the eight telemetry inputs that the
+The agreement bench of run E gives the eight telemetry inputs that the
 transistor converter's tester procedure chose to the model as well. The
 model reads the transistors' codes at all eight (40, 175, 309, 444, 579,
 714, 848 and 983), and it moves the 511 to 512 transition by 10.98 LSB at
-code 11111 and by -10.90 LSB at code 01111, against 10.95 and -10.93 LSB
-on transistors (design note 5.5). The widths bench of run D finds the
+code 11111 and by -10.58 LSB at code 01111, against 10.93 and -10.95 LSB
+on transistors (design note 5.5). The widths bench of run E finds the
 transitions into codes 510 to 514 on the model without noise and on
 transistors, to 1/16 LSB, and the widths of codes 510 to 513 agree
 within 0.031 LSB at every corner (datasheet, section 5.1).

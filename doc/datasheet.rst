@@ -46,8 +46,9 @@ it, as shown in the following table.
 
 Unless a row says otherwise, the figures come from the sign-off run
 ``signoff run signoff/brasa.toml`` made by ``.ci/run`` in a fresh clone on
-2026-12-25 at commit dc019dc (run D). Runs A, B and C are earlier
-sign-off runs of the same kind (commits 85d1291, fae0c04 and 0d96e49). Converter figures are taken at
+2026-12-25 at commit 655ce2a (run E). Runs A, B, C and D are earlier
+sign-off runs of the same kind (commits 85d1291, fae0c04, 0d96e49 and
+dc019dc). Converter figures are taken at
 reltol 1e-4, where tenfold tighter settings leave every code unchanged
 (row ``convergence``). In that run the controller runs in Icarus through
 d_cosim, beside the analog blocks on transistors, except in the power
@@ -187,20 +188,20 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Telemetry error after trim, 8 DC inputs
      - at most 3 LSB, 1 LSB at tt
      - 0.004 LSB
-     - 0.008 LSB
-     - 0.008 LSB
+     - 0.005 LSB
+     - 0.005 LSB
      - S+X
      - met
    * - Gain error, line through the two outermost codes
      - reported
-     - 4.94 %
-     - 4.21 %
-     - 6.00 %
+     - 5.07 %
+     - 4.23 %
+     - 6.05 %
      - S+X
      - reported
    * - Telemetry error at 0.5 V and 0.7 V input common mode
      - at most 1 LSB
-     - 0.008, 0.007 LSB
+     - 0.008, 0.008 LSB
      -
      -
      - S+X
@@ -222,9 +223,9 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Narrowest of codes 510 to 513, transitions found to 1/16 LSB
      - at least 0.5 LSB
-     - 0.906 LSB
      - 0.922 LSB
-     - 0.859 LSB
+     - 0.922 LSB
+     - 0.906 LSB
      - S+X
      - met
    * - Largest difference of a code width, codes 510 to 513, model
@@ -237,28 +238,35 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Larger trip-point shift after a high or a low MSB move
      - at most 0.25 LSB
-     - 0.113 LSB
-     - 0.078 LSB
-     - 0.059 LSB
+     - 0.042 LSB
+     - 0.031 LSB
+     - 0.054 LSB
+     - S+X
+     - met
+   * - VREF's mean lift over the comparator's integration window
+     - at most 0.59 mV
+     - 0.10 mV
+     - 0.04 mV
+     - 0.18 mV
      - S+X
      - met
    * - Offset after trim, 3 mismatch samples, 27 C
      - within 1 LSB
-     - -0.70 to 0.45 LSB
+     - -0.55 to 0.16 LSB
      -
      -
      - S+X
      - met
    * - Offset before trim, same samples
      - reported
-     - -0.95 to 1.21 LSB
+     - -0.55 to 3.26 LSB
      -
      -
      - S+X
      - reported
    * - Offset at -40 C and 125 C after the 27 C trim
      - within 5 LSB
-     - -1.23 to 0.87 LSB
+     - -0.63 to 0.62 LSB
      -
      -
      - S+X
@@ -266,16 +274,16 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Full-scale step error at the end of track
      - at most 0.5 LSB
      -
-     - 0.157 LSB
+     - 0.092 LSB
      -
      - S+X
      - met
    * - Droop of the held difference over one conversion, inputs at
        -0.1 and 1.3 V
      - at most 0.25 LSB
-     - 0.003 LSB
-     - 0.001 LSB
-     - 0.111 LSB
+     - 0.002 LSB
+     - 0.002 LSB
+     - 0.081 LSB
      - S+X
      - met
    * - First conversion after power-up against the settled code,
@@ -288,30 +296,30 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Least switch gate-source voltage, share of VDD
      - at least 0.85
-     - 0.905
-     - 0.897
-     - 0.892
+     - 0.909
+     - 0.899
+     - 0.912
      - S+X
      - met
-   * - Greatest front-end oxide voltage, share of VDD, inputs -0.1 to
-       1.3 V
+   * - Greatest oxide voltage of any one front-end device, held
+       0.01 ns, share of VDD, inputs -0.1 to 1.3 V
      - at most 1
-     - 1.0059
-     - 1.0327
-     - 1.0012
+     - 1.020
+     - 1.039
+     - 1.015
      - S+X
      - missed
    * - Comparator decision, 0.1 LSB at 0.7 V common mode
      - at most 100 ns
-     - 7.3 ns
-     - 29.0 ns
-     - 3.8 ns
+     - 28.1 ns
+     - 75.1 ns
+     - 19.6 ns
      - S
      - met
    * - Comparator offset, mean and 3 sigma, 20 samples, over the trim
        half-span
      - within 1
-     - -0.42 to 0.31
+     - -0.40 to 0.33
      -
      -
      - S
@@ -326,15 +334,15 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Trip-point shift at TRIM = 11111 and 01111
      - at least 1 LSB
      - 10.9, 10.9 LSB
-     - 4.9, 4.9 LSB
-     - 17.1, 17.2 LSB
+     - 5.3, 5.2 LSB
+     - 17.8, 17.8 LSB
      - S
      - met
    * - Comparator hysteresis
      - within 0.1 LSB
-     - -0.003 LSB
      - 0.000 LSB
-     - -0.003 LSB
+     - 0.000 LSB
+     - 0.000 LSB
      - S
      - met
    * - Unit capacitor of the DAC array
@@ -354,16 +362,16 @@ for the others. An empty cell is a corner at which the row is not run.
    * - Supply and reference power at 100 kS/s, controller from the
        flow's netlist (section 7)
      - at most 12 uW (6 uW stretch)
-     - 5.23 uW
+     - 5.12 uW
      -
      -
      - S+X
      - met, stretch met
    * - SNDR, 10 kHz at -1 dBFS, 4096 points
      - at least 56 dB (59 dB stretch)
-     - 60.9 dB
-     - 61.2 dB
-     - 60.4 dB
+     - 60.0 dB
+     - 60.5 dB
+     - 59.6 dB
      - M
      - met
    * - Model against transistors, 8 telemetry inputs
@@ -375,21 +383,27 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
 
 The model's rows come from the system, agreement and widths benches of
-run D. The model takes its weights, parasitic, offset, trim step, track
+run E. The model takes its weights, parasitic, offset, trim step, track
 settling and decision shift from block circuits at the same corner, and its
-comparator noise from a .noise estimate (191 uV rms at tt, 117 uV at
-ss_cold, 313 uV at ff_hot), because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model is described
+comparator noise from a .noise estimate (390 uV rms at tt, 314 uV at
+ss_cold, 446 uV at ff_hot), because ngspice has no periodic noise
+analysis and its devices are silent in transient. The noise deck holds
+the comparator's drains at their mid-window voltage, which suits the bank
+on the drains that it was written for and may overstate the noise of the
+comparator on its integrating outputs (design note 2.11). The model is described
 in ``doc/brasa_model.rst``. Its linearity and spectrum are given in
 sections 5.1 and 5.2.
 
 The comparator's kick at the start of each evaluation shifts the later
 decisions of a conversion with the sign of the MSB decision; with VREF
-decoupled inside the macro the shift is at most 0.11 LSB, and codes 510
-to 513 on transistors are at least 0.86 LSB wide (design note 2.10). The
-oxide row misses its limit by 3.3 % of VDD at ss_cold, at the stiff front
-end's start of track with the inputs at the ends of their -0.1 to 1.3 V
-range (design note 4.17). The gain error grew from about 2 % to about 5 %
+decoupled inside the macro and the comparator integrating on its outputs
+the shift is at most 0.054 LSB, and codes 510 to 513 on transistors are at
+least 0.90 LSB wide (design notes 2.10 and 2.11). The oxide row misses its
+limit by 3.9 % of VDD at ss_cold, where MN9 sees the bootstrap base's dip
+at the start of hold. Each device's stress is held for 0.01 ns only,
+because runs at tenfold tighter reltol leave the greatest unheld peak
+unchanged within 2e-4 of VDD, and at a hold of 1 ns the figure would be
+1.0018 (design note 4.18). The gain error grew from about 2 % to about 5 %
 with the shields that balance the array's weights (design note 3.6).
 
 5.1 Model linearity
@@ -407,12 +421,12 @@ transition, and the INL is taken at each transition. The ramp is run by ``make
 model-plots`` (``scripts/plot_datasheet.py``, figures by
 ``measure/linearity.py``), about 1.5 min of one core a corner.
 
-The parameters come from the system bench of run D at each corner. They
+The parameters come from the system bench of run E at each corner. They
 take the DAC array from its extracted layout and the other blocks from
 their schematics, and they carry the decision shift after the MSB move
 (doc/brasa_model.rst). The worst figures of each corner are shown in the
-following table (M, run D), with the widths of codes 510 to 513 on
-transistors beside them (S+X, widths bench of run D, transitions found to
+following table (M, run E), with the widths of codes 510 to 513 on
+transistors beside them (S+X, widths bench of run E, transitions found to
 1/16 LSB).
 
 .. list-table::
@@ -424,13 +438,13 @@ transistors beside them (S+X, widths bench of run D, transitions found to
      - ss_cold
      - ff_hot
    * - DNL, least and greatest (LSB)
-     - -0.13, +0.17
-     - -0.10, +0.09
-     - -0.15, +0.19
+     - -0.18, +0.17
+     - -0.14, +0.16
+     - -0.19, +0.18
    * - INL, least and greatest (LSB)
-     - -0.16, +0.16
-     - -0.12, +0.11
-     - -0.22, +0.13
+     - -0.15, +0.17
+     - -0.10, +0.15
+     - -0.14, +0.17
    * - Missing codes
      - 0
      - 0
@@ -440,29 +454,27 @@ transistors beside them (S+X, widths bench of run D, transitions found to
      - 0.960
      - 0.942
    * - Trim code found by the search
+     - 10000
+     - 10000
      - 00000
-     - 10000
-     - 10000
    * - Codes 510 to 513 on the model, no noise (LSB)
-     - 0.94, 1.03, 1.05, 0.95
-     - 0.95, 1.00, 1.03, 0.95
-     - 0.95, 0.86, 0.89, 0.94
+     - 0.95, 0.97, 0.95, 0.95
+     - 0.95, 0.95, 0.98, 0.95
+     - 0.94, 0.95, 0.98, 0.94
    * - Codes 510 to 513 on transistors, S+X (LSB)
-     - 0.91, 1.06, 1.02, 0.98
-     - 0.92, 1.03, 1.00, 0.92
-     - 0.92, 0.89, 0.86, 0.91
+     - 0.92, 1.00, 0.92, 0.98
+     - 0.92, 0.98, 0.95, 0.92
+     - 0.91, 0.98, 0.95, 0.97
 
 The code width is below 1 LSB by the gain error, since the codes span
-more than the input. The model's comparator noise (0.08, 0.05 and 0.13
+more than the input. The model's comparator noise (0.17, 0.13 and 0.19
 LSB rms at tt, ss_cold and ff_hot) scatters each transition of the code
-density test by 0.02 to 0.04 LSB rms at this step. That scatter alone
-would give a worst DNL of about 0.1 to 0.16 LSB over 1022 codes, so most
-of the DNL plotted is noise of the test and not of the array. The INL
-shows steps of up to about 0.1 LSB at multiples of 128 codes, where the
-largest capacitors switch. The model's codes 511 and 512 are narrower at
-ff_hot by the decision shift, which the transistors show to within
-1/32 LSB. The INL and the DNL of each corner are plotted below (M, run
-D, generated by ``make datasheet-plots`` from that run).
+density test, so much of the DNL plotted is noise of the test and not of
+the array. The INL shows steps at multiples of 128 codes, where the
+largest capacitors switch. The model's widths of codes 510 to 513 lie
+within 0.031 LSB of the transistors' at every corner. The INL and the DNL
+of each corner are plotted below (M, run E, generated by ``make
+datasheet-plots`` from that run).
 
 .. image:: brasa_inl.png
 
@@ -473,10 +485,10 @@ D, generated by ``make datasheet-plots`` from that run).
 
 The system bench converts a coherent record of 4096 points of a sine at
 -1 dBFS on bin 409 (9.99 kHz at 100 kS/s) after the trim search. The
-spectrum of each corner's record from run D is plotted below with no
-window (M, made by ``make datasheet-plots``). The SNDR is 60.9 dB at tt,
-61.2 dB at ss_cold and 60.4 dB at ff_hot, above the 59 dB stretch at each,
-and the SFDR against the largest other bin is 82.5, 81.9 and 81.5 dBc.
+spectrum of each corner's record from run E is plotted below with no
+window (M, made by ``make datasheet-plots``). The SNDR is 60.0 dB at tt,
+60.5 dB at ss_cold and 59.6 dB at ff_hot, above the 59 dB stretch at each,
+and the SFDR against the largest other bin is 83.7, 81.7 and 84.2 dBc.
 
 .. image:: brasa_spectrum.png
 
@@ -502,7 +514,7 @@ pins and one conversion a step:
 The search takes five conversions and leaves at most one step of
 residue. The offsets of three mismatch samples before and after the
 search, and after it at both ends of the temperature range, are plotted
-below (S+X, run D, made by ``make datasheet-plots`` from that run).
+below (S+X, run E, made by ``make datasheet-plots`` from that run).
 
 .. image:: brasa_trim_residue.png
 
@@ -577,9 +589,11 @@ The power bench of run C gave the figures of run P3 again (4.09, 1.08
 and 5.17 uW). In run D, with VREF decoupled inside the macro and the
 front end of design note 4.17, it gave 4.09, 1.13 and 5.23 uW; the
 decoupling cell draws no DC current in an operating point at tt, and
-the cause of the 0.05 uW more from VREF was not isolated. Every run read
-code 646 at every conversion. The split of run D is plotted below, made
-by ``make datasheet-plots`` from that run.
+the cause of the 0.05 uW more from VREF was not isolated. In run E, with
+the comparator of design note 2.11 and the front end of design note 4.18,
+it gave 3.99, 1.13 and 5.12 uW. Every run read code 646 at every
+conversion. The split of run E is plotted below, made by ``make
+datasheet-plots`` from that run.
 
 .. image:: brasa_power_split.png
 
@@ -590,7 +604,7 @@ The DAC unit array is the one block drawn so far. It holds one side's 512
 units, drawn 1.75 x 1.75 um, in 16 rows of 32 inside a ring of 100 dummy
 units, with every capacitor of two units or more in point-symmetric pairs
 about the centre. The cell is 169.6 x 76.3 um. ``signoff run
-signoff/brasa_array.toml`` in the same CI run as run D ended SIGNOFF PASS,
+signoff/brasa_array.toml`` in the same CI run as run E ended SIGNOFF PASS,
 with the results shown in the following table (X).
 
 .. list-table::

@@ -324,8 +324,14 @@ decision_bias bench and that circuit's run inside the system, agreement
 and widths benches, ``.ci/run`` took 2419 s in a fresh clone (commit
 dc019dc, run D), of which the converter's sign-off took 1966 s for its
 rows and 345 s for its four planted faults; the shell's clock gave 270 min
-of user CPU for the whole CI run. Cutting it to the 30 minutes that CI
-aims at is still open (``ci_time`` on the pending list).
+of user CPU for the whole CI run. With the comparator of note 2.11, the
+per-device oxide figure of note 4.18 and the reference_lift row,
+``.ci/run`` took 2496 s in a fresh clone (commit 655ce2a, run E), of which
+the converter's sign-off took 2000 s for its rows and 388 s for its four
+planted faults, which now include a system bench run at each corner for
+the decoupling fault; the shell's clock gave 284 min of user CPU. Cutting
+it to the 30 minutes that CI aims at is still open (``ci_time`` on the
+pending list).
 
 2. Comparator
 =============

@@ -27,7 +27,7 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-25 (commit dc019dc, run D
+that `.ci/run` made in a fresh clone on 2026-12-25 (commit 655ce2a, run E
 in the datasheet). The DAC unit array is simulated from its extracted
 layout (capacitance only), every other block from its schematic, and the
 controller runs in Icarus through d_cosim, except in the power bench,
@@ -44,18 +44,18 @@ the project's own.
 |---|---|---|---|---|---|
 | Unit capacitor of the DAC array, extracted | at most 10 fF | 7.82 fF | 9.47 fF | 6.39 fF | met |
 | Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.004 LSB | | | met |
-| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.004 LSB | 0.008 LSB | 0.008 LSB | met |
-| Gain error, two outermost codes (reported) | none | 4.94 % | 4.21 % | 6.00 % | reported |
-| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.70 to 0.45 LSB | | | met |
-| Offset before trim, same samples (reported) | none | -0.95 to 1.21 LSB | | | reported |
-| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -1.23 to 0.87 LSB | | | met |
-| Comparator offset, mean and 3 sigma, 20 samples, over the trim half-span | within 1 | -0.42 to 0.31 | | | met |
-| Full-scale step error at the end of track | at most 0.5 LSB | | 0.157 LSB | | met |
-| Least switch gate-source voltage, share of VDD | at least 0.85 | 0.905 | 0.897 | 0.892 | met |
-| Greatest front-end oxide voltage, share of VDD, inputs -0.1 to 1.3 V | at most 1 | 1.0059 | 1.0327 | 1.0012 | missed |
+| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.004 LSB | 0.005 LSB | 0.005 LSB | met |
+| Gain error, two outermost codes (reported) | none | 5.07 % | 4.23 % | 6.05 % | reported |
+| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.55 to 0.16 LSB | | | met |
+| Offset before trim, same samples (reported) | none | -0.55 to 3.26 LSB | | | reported |
+| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.63 to 0.62 LSB | | | met |
+| Comparator offset, mean and 3 sigma, 20 samples, over the trim half-span | within 1 | -0.40 to 0.33 | | | met |
+| Full-scale step error at the end of track | at most 0.5 LSB | | 0.092 LSB | | met |
+| Least switch gate-source voltage, share of VDD | at least 0.85 | 0.909 | 0.899 | 0.912 | met |
+| Greatest front-end oxide voltage of any one device, held 0.01 ns, share of VDD, inputs -0.1 to 1.3 V | at most 1 | 1.020 | 1.039 | 1.015 | missed |
 | First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW (6 uW stretch) | 5.23 uW | | | met, stretch met |
-| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB (59 dB stretch) | 60.9 dB | 61.2 dB | 60.4 dB | met, stretch met |
+| Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW (6 uW stretch) | 5.12 uW | | | met, stretch met |
+| Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB (59 dB stretch) | 60.0 dB | 60.5 dB | 59.6 dB | met, stretch met |
 | Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
 | Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
 | Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
@@ -63,20 +63,21 @@ the project's own.
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.30 ns | | | met (no corner) |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.075 ns | | | met (no corner) |
 | Strobe gate enable after CLK at the gate, same edge, slow and fast Liberty, 5 % derate | at least 0 ns | 0.336 ns | | | met (no corner) |
-| Narrowest of codes 510 to 513 on transistors, transitions to 1/16 LSB | at least 0.5 LSB | 0.906 LSB | 0.922 LSB | 0.859 LSB | met |
+| Narrowest of codes 510 to 513 on transistors, transitions to 1/16 LSB | at least 0.5 LSB | 0.922 LSB | 0.922 LSB | 0.906 LSB | met |
 | Largest code-width difference, codes 510 to 513, model against transistors | at most 0.25 LSB | 0.031 LSB | 0.031 LSB | 0.031 LSB | met |
 | Codes around the midscale transition that move at tenfold tighter settings | none | 0 | 0 | 0 | met |
-| Larger trip-point shift after a high or low MSB move (decision_bias circuit) | at most 0.25 LSB | 0.113 LSB | 0.078 LSB | 0.059 LSB | met |
-| Droop of the held difference over a conversion, inputs at -0.1 and 1.3 V | at most 0.25 LSB | 0.003 LSB | 0.001 LSB | 0.111 LSB | met |
-| Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 7.3 ns | 29.0 ns | 3.8 ns | met |
+| Larger trip-point shift after a high or low MSB move (decision_bias circuit) | at most 0.25 LSB | 0.042 LSB | 0.031 LSB | 0.054 LSB | met |
+| VREF's mean lift over the comparator's integration window (system bench) | at most 0.59 mV | 0.10 mV | 0.04 mV | 0.18 mV | met |
+| Droop of the held difference over a conversion, inputs at -0.1 and 1.3 V | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.081 LSB | met |
+| Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 28.1 ns | 75.1 ns | 19.6 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
 | Trip point monotonic in the signed trim code | monotonic | yes | yes | yes | met |
-| Trip-point shift, TRIM = 11111 (raise) | at least 1 LSB | 10.9 LSB | 4.9 LSB | 17.1 LSB | met |
-| Trip-point shift, TRIM = 01111 (lower) | at least 1 LSB | 10.9 LSB | 4.9 LSB | 17.2 LSB | met |
-| Trip point after a forced high less after a forced low decision | within 0.1 LSB | -0.003 LSB | 0.000 LSB | -0.003 LSB | met |
+| Trip-point shift, TRIM = 11111 (raise) | at least 1 LSB | 10.9 LSB | 5.3 LSB | 17.8 LSB | met |
+| Trip-point shift, TRIM = 01111 (lower) | at least 1 LSB | 10.9 LSB | 5.2 LSB | 17.8 LSB | met |
+| Trip point after a forced high less after a forced low decision | within 0.1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | met |
 | Codes 48 LSB beyond full scale | 1023 and 0 | yes | yes | yes | met |
-| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.008 and 0.007 LSB | | | met |
+| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.008 and 0.008 LSB | | | met |
 | Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.011 LSB | 0.009 LSB | 0.013 LSB | met |
 
 The two model rows come from the system and agreement benches of the same
@@ -96,9 +97,9 @@ fault caught by LVS. Its datasheet is `doc/brasa_cdac_array.rst`.
 
 The model's DNL and INL at each corner, from a code-density ramp on the
 model at the parameters of the same sign-off run's system bench, are at
-most 0.19 and 0.22 LSB in magnitude, at ff_hot, with no missing code, and
+most 0.19 and 0.17 LSB in magnitude, at ff_hot, with no missing code, and
 its spectra are plotted in section 5 of the datasheet. The transistors'
-codes 510 to 513 are 0.86 to 0.92 LSB wide at ff_hot (widths row).
+codes 510 to 513 are 0.91 to 0.98 LSB wide at ff_hot (widths row).
 
 The controller rows come from the logic, reset and flow benches of the
 same sign-off run. The logic bench closes
@@ -115,11 +116,16 @@ note 1.7).
 
 At ff_hot the telemetry error was set by a step of about 2 LSB across
 midscale until VREF was decoupled inside the macro (0.998 LSB in run C,
-0.008 LSB here): the comparator's kick lifted VREF and the drivers carried
+0.005 LSB here): the comparator's kick lifted VREF and the drivers carried
 it onto the top plates with the sign of the MSB decision (design note
-2.10). The oxide row is missed at the datasheet's input range of -0.1 to
-1.3 V on each pin, which the front-end benches now span (design note
-4.17). The gain error grew from
+2.10). The oxide row is missed. Each device's stress is held for only
+0.01 ns, because runs at tenfold tighter reltol leave the greatest
+unheld peak unchanged within 2e-4 of VDD, and the sub-nanosecond switching overshoot
+of ordinary gates and of the bootstrap's kicked nodes then counts (design
+note 4.18, three attempts). The trim bank sits on the comparator's latch
+outputs with the integration capacitors, behind a current-limiting tail
+(design note 2.11), so the decisions take 28 ns at tt and 75 ns at
+ss_cold, and VREF's lift no longer biases them. The gain error grew from
 about 2 % to about 5 % with the shields that balance the array's weights,
 which add capacitance from the top plates to VSS (design note 3.6).
 
@@ -172,8 +178,8 @@ recorded in the design notes, as shown in the following table.
 
 | Target | Runs | Record |
 |---|---|---|
-| `make crossings` | block benches at five crossings of the ranges | design note 4.15 |
-| `make drift-span` | drift procedure with 9.3 mV and -25 mV added at the input | design note 2.9 |
+| `make crossings` | block benches at five crossings of the ranges | design notes 4.15, 2.11 and 4.18 |
+| `make drift-span` | drift procedure with 9.3 mV and -25 mV added at the input | design notes 2.9 and 2.11 |
 | `make weights-mismatch` | dac bench weight errors at ten mismatch seeds | design note 3.7 |
 | `make widths-quarter` | widths bench at codes 255, 256, 767 and 768 on transistors and on the model, three corners | design note 2.10 |
 | `make layout-image` | picture of the array from its GDS | `doc/brasa_cdac_array.png` |
