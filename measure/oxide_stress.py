@@ -192,31 +192,35 @@ def figures(times, columns, supply, hold, resolution):
         raise MeasureError(f"supply {supply} V")
     if not columns:
         raise MeasureError("the stress record holds no device")
-    rows = []
+    rows = {}
     for vector, values in columns.items():
         peak = max(range(len(values)), key=values.__getitem__)
-        rows.append({
+        rows[vector] = {
             "device": device_name(vector),
-            "values": values,
             "held_ratio": None,
             "held_at_ns": None,
             "peak_ratio": values[peak] / supply,
             "peak_at_ns": times[peak] * 1e9,
             "above_ns": time_above(times, values, supply * (1 + resolution)) * 1e9,
-        })
-    rows.sort(key=lambda row: (-row["peak_ratio"], row["device"]))
+        }
+
+    # A device's held stress is at most its peak, so the devices are taken
+    # in order of peak until no peak can beat the greatest held stress.
     best = -math.inf
-    for row in rows:
+    for vector in sorted(rows, key=lambda vector: (-rows[vector]["peak_ratio"], rows[vector]["device"])):
+        row = rows[vector]
         if row["peak_ratio"] * supply <= best:
             break
-        held, start = held_maximum(times, row.pop("values"), hold, best)
+        held, start = held_maximum(times, columns[vector], hold, best)
         if start is not None:
             best = held
             row["held_ratio"], row["held_at_ns"] = held / supply, start * 1e9
-    for row in rows:
-        row.pop("values", None)
-    rows.sort(key=lambda row: (row["held_ratio"] is None, -(row["held_ratio"] or row["peak_ratio"]), row["device"]))
-    return rows
+
+    def order(row):
+        if row["held_ratio"] is None:
+            return (1, -row["peak_ratio"], row["device"])
+        return (0, -row["held_ratio"], row["device"])
+    return sorted(rows.values(), key=order)
 
 
 def rounded(value, resolution):
