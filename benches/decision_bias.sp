@@ -85,16 +85,19 @@ xcore vdd 0 vref vinp vinn track equalize compare
 .csparam first_read  = {evaluate_at - period - 5n}
 .csparam first_at    = {evaluate_at - period / 2 - 11n}
 .csparam stop_time  = {stop_at}
+.csparam first_stop = {evaluate_at - period / 2 - 10n}
 .csparam unit       = {2.4 / 1024}
 
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn) v(cmp) v(vdd)
 
-* Search 0 is the first evaluation, the MSB decision; searches 1 and -1
-* are the second evaluation in the high and low states. Each brackets
-* 1.5 LSB either side of its ideal transition and halves the bracket
-* seven times, to 0.023 LSB. The search keeps its numbers in variables,
+* Search 0 is the first evaluation, the MSB decision, and its runs stop
+* just after it; searches 1 and -1 are the second evaluation in the high
+* and low states. Each brackets 0.375 LSB either side of its ideal
+* transition and halves the bracket five times, to 0.023 LSB. At the
+* corners the trip points lie within 0.15 LSB of the ideal ones, and a
+* bracket that misses stops the run. The search keeps its numbers in variables,
 * because vectors live in the plot of the run that made them. Reset puts
 * reltol back to its default, at which a step can cross the start of
 * regeneration, so it is set again after each. The shifts are a tenth of
@@ -106,13 +109,18 @@ foreach search 0 1 -1
   reset
   option reltol=1e-5
   let centre = $search * unit
-  let bound = centre - 1.5 * unit
+  let finish = stop_time
+  if $search = 0
+    let finish = first_stop
+  end
+  let bound = centre - 0.375 * unit
   set low = "$&bound"
-  let bound = centre + 1.5 * unit
+  let bound = centre + 0.375 * unit
   set high = "$&bound"
+  set finish = "$&finish"
   set low_read = 0
   set high_read = 0
-  foreach step 0 1 2 3 4 5 6 7 8
+  foreach step 0 1 2 3 4 5 6
     if $step = 0
       let input = $low
     else
@@ -127,7 +135,7 @@ foreach search 0 1 -1
     set input = "$&input"
     alter vinput_p dc = $&input_p
     alter vinput_n dc = $&input_n
-    tran 0.5n $&stop_time 0 2n
+    tran 0.5n $finish 0 2n
     let difference = v(xcore.topp) - v(xcore.topn)
     meas tran supply   find v(vdd) at=100n
     if $search = 0

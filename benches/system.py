@@ -185,13 +185,13 @@ def reference_lift(text, window):
 def decision_shifts(text):
     """Trip point of the decisions after a high and a low MSB, less the
     MSB decision's, in top-plate volts. The decision_bias circuit's
-    brackets are 0.023 LSB wide, so a shift beyond 1.5 LSB means that a
-    bracket missed."""
+    brackets reach 0.375 LSB either side of the ideal transitions, so a
+    shift beyond 0.5 LSB means that a bracket missed."""
     value = figures_of(text, ["trip_first", "shift_high", "shift_low", "bias_lsb"], "decision_bias")
     for name in ("shift_high", "shift_low"):
-        if abs(value[name]) > 1.5 * LSB:
+        if abs(value[name]) > 0.5 * LSB:
             raise BenchError(f"the decision_bias circuit reads {name} = {value[name]:g} V, beyond its bracket")
-    return value["shift_high"], value["shift_low"]
+    return value["shift_high"], value["shift_low"], value["bias_lsb"]
 
 
 def parameter_text(capacitance, total, track_tau, trip, noise, shifts):
@@ -272,8 +272,7 @@ def model_parameters(place, header, netlist, workers=2):
     track_tau = track_time_constant(printed["sampling"])
     trip = comparator_trip(printed["comparator"])
     noise, window = comparator_noise(printed["comparator_noise"])
-    lift = reference_lift(printed["top_plate"], window)
-    shifts = decision_shifts(printed["decision_bias"])
+    *shifts, bias = decision_shifts(printed["decision_bias"])
     parameters = place / "model.parameters"
     parameters.write_text(parameter_text(capacitance, total, track_tau, trip, noise, shifts))
 
@@ -292,9 +291,9 @@ def model_parameters(place, header, netlist, workers=2):
         "trim_lower_mv": trip[2] * 1e3,
         "noise_uv": noise * 1e6,
         "window_ns": window * 1e9,
-        "reference_lift_mv": lift * 1e3,
         "decision_shift_high_mv": shifts[0] * 1e3,
         "decision_shift_low_mv": shifts[1] * 1e3,
+        "decision_bias_lsb": bias,
     }
     return parameters, figures
 

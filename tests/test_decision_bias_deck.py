@@ -46,25 +46,26 @@ def run_deck(folder, first, high, low):
     return bench.run(folder, "decision_bias.sp")
 
 
-@pytest.mark.parametrize("high, low", [(0.3 * LSB, -0.6 * LSB), (-0.6 * LSB, 0.3 * LSB)])
+@pytest.mark.parametrize("high, low", [(0.15 * LSB, -0.2 * LSB), (-0.2 * LSB, 0.15 * LSB)])
 def test_shifts_keep_their_side_and_the_larger_is_the_figure(tmp_path, high, low):
-    first = 0.2 * LSB
+    first = 0.1 * LSB
     figures, errors, output = run_deck(tmp_path, first, high, low)
     assert not errors, output[-3000:]
-    # seven halvings of a 3 LSB bracket leave 0.023 LSB; the trip is its middle
+    # five halvings of a 0.75 LSB bracket leave 0.023 LSB; the trip is its middle
     assert figures["trip_first"] == pytest.approx(first, abs=0.015 * LSB)
     assert figures["shift_high"] == pytest.approx(high, abs=0.03 * LSB)
     assert figures["shift_low"] == pytest.approx(low, abs=0.03 * LSB)
-    assert figures["bias_lsb"] == pytest.approx(0.6, abs=0.03)
+    assert figures["bias_lsb"] == pytest.approx(0.2, abs=0.03)
 
 
 def test_no_shift_reads_no_bias(tmp_path):
-    figures, errors, output = run_deck(tmp_path, -0.4 * LSB, 0.0, 0.0)
+    figures, errors, output = run_deck(tmp_path, -0.2 * LSB, 0.0, 0.0)
     assert not errors, output[-3000:]
     assert figures["bias_lsb"] < 0.03
 
 
-def test_trip_outside_the_bracket_fails(tmp_path):
-    figures, errors, output = run_deck(tmp_path, 0.0, 2 * LSB, 0.0)
+@pytest.mark.parametrize("high, low", [(2 * LSB, 0.0), (0.0, -0.6 * LSB)])
+def test_trip_outside_the_bracket_fails(tmp_path, high, low):
+    figures, errors, output = run_deck(tmp_path, 0.0, high, low)
     assert errors, output[-3000:]
     assert "bias_lsb" not in figures

@@ -167,10 +167,12 @@ def bias_text(first=1e-4, high=-2e-4, low=5e-4):
 
 
 def test_decision_shifts_keep_their_side_and_sign():
-    high, low = system.decision_shifts(bias_text())
+    high, low, bias = system.decision_shifts(bias_text())
     assert high == pytest.approx(-3e-4) and low == pytest.approx(4e-4)
-    high, low = system.decision_shifts(bias_text(high=5e-4, low=-2e-4))
+    assert bias == pytest.approx(4e-4 / LSB)
+    high, low, bias = system.decision_shifts(bias_text(high=5e-4, low=-2e-4))
     assert high == pytest.approx(4e-4) and low == pytest.approx(-3e-4)
+    assert bias == pytest.approx(4e-4 / LSB)
 
 
 def test_decision_shift_beyond_its_bracket_fails():
