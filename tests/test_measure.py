@@ -187,6 +187,8 @@ def test_telemetry_procedure_on_a_linear_converter(tmp_path, offset, gain):
     assert figures["error_lsb"] < 0.05
     assert figures["gain_error_pct"] == pytest.approx((1 / gain - 1) * 100, abs=0.1)
     assert len(records.conversions) < 40
+    # four edges to a quarter LSB, each next one started from the last
+    assert len(measure.of_phase(records, "edge")) <= 14
 
 
 # ----------------------------------------------------------------------
@@ -204,6 +206,10 @@ def test_offset_procedure_keeps_the_given_trim(tmp_path):
     records = run_tester(tmp_path, OFFSET, 3.0, argument=4)
     assert {item.trim for item in records.conversions} == {4}
     assert measure.offset_and_spread(records, "after")[0] == pytest.approx(3.0 - 4 * 0.7, abs=1 / 16)
+    # the conversion at zero input starts the search, and is not repeated
+    inputs = [item.input_lsb for item in measure.of_phase(records, "after")]
+    assert inputs.count(0.0) == 1
+    assert len(inputs) <= 6
 
 
 @pytest.mark.parametrize("first, settled, expected", [(983, 983, 0), (973, 983, 10), (45, 40, 5)])

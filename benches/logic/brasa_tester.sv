@@ -83,9 +83,7 @@ module brasa_tester (
   // ----------------------------------------------------------------------
 
   // Brackets the input at which the code first reaches target, then halves
-  // the bracket down to resolution units; the log keeps every step. Each
-  // bracketing step overshoots by an eighth and half an LSB, so a gain
-  // error of a few percent still crosses in one step.
+  // the bracket down to resolution units; the log keeps every step.
   // Next input inside a bracket of the transition into target: where
   // the bracket spans several codes, the point that a straight line
   // through them gives, else its middle, and the middle again wherever
@@ -102,35 +100,59 @@ module brasa_tester (
     return units;
   endfunction
 
+  // Next input while the bracket is still open. A code next to the target
+  // moves the input by half_step, where the caller expects the transition
+  // that close (0 for none). Any other step overshoots by an eighth and
+  // half an LSB, so a gain error of a few percent still crosses in one.
+  function automatic int next_input(input int units, input int code, input int target, input int half_step);
+    int distance;
+    if (half_step > 0 && code == target)
+      return units - half_step;
+    if (half_step > 0 && code == target - 1)
+      return units + half_step;
+    distance = code >= target ? code - target + 1 : code - target;
+    return units - (distance * UNITS_PER_LSB * 9) / 8 - (distance > 0 ? 1 : -1) * UNITS_PER_LSB / 2;
+  endfunction
+
+  // A conversion that the caller has already made (known) bounds the
+  // transition and sets the first step, so it is not made again.
   task automatic find_transition(input string phase, input int target, input int guess,
                                  input int resolution, output int low, output int high,
-                                 input int known_low = 0, input int known_low_code = 1024);
+                                 input int half_step = 0, input bit known = 0,
+                                 input int known_units = 0, input int known_code = 0);
     int code;
     int units;
-    int distance;
     int code_low;
     int code_high;
     bit have_low;
     bit have_high;
-    units     = guess;
-    have_low  = known_low_code < target;
+    have_low  = 0;
     have_high = 0;
-    low       = known_low;
-    code_low  = known_low_code;
+    units     = guess;
+    if (known) begin
+      if (known_code >= target) begin
+        high      = known_units;
+        code_high = known_code;
+        have_high = 1;
+      end else begin
+        low      = known_units;
+        code_low = known_code;
+        have_low = 1;
+      end
+      units = next_input(known_units, known_code, target, half_step);
+    end
     for (int step = 0; step < 16 && !(have_low && have_high); step++) begin
       convert(phase, units, code);
       if (code >= target) begin
         high      = units;
         code_high = code;
         have_high = 1;
-        distance  = code - target + 1;
       end else begin
         low      = units;
         code_low = code;
         have_low = 1;
-        distance = code - target;
       end
-      units = units - (distance * UNITS_PER_LSB * 9) / 8 - (distance > 0 ? 1 : -1) * UNITS_PER_LSB / 2;
+      units = next_input(units, code, target, half_step);
     end
     // interpolate while the bracket spans several codes, then halve
     while (have_low && have_high && high - low > resolution) begin
@@ -150,12 +172,14 @@ module brasa_tester (
   // Procedures
   // ----------------------------------------------------------------------
 
+  // The code at zero input puts the transition within about an LSB, so
+  // the search starts half an LSB away from it.
   task automatic measure_offset(input string phase);
     int code;
     int low;
     int high;
     convert(phase, 0, code);
-    find_transition(phase, MIDSCALE, UNITS_PER_LSB * (MIDSCALE - code), UNITS_PER_LSB / 16, low, high);
+    find_transition(phase, MIDSCALE, 0, UNITS_PER_LSB / 16, low, high, UNITS_PER_LSB / 2, 1, 0, code);
   endtask
 
   task automatic run_telemetry();
@@ -163,17 +187,33 @@ module brasa_tester (
     int high[4];
     int code;
     int target;
+    int guess;
+    real edge_low;
+    real edge_high;
     real centre_low;
     real centre_high;
+    real per_code;
     real slope;
 
     search_trim();
-    find_transition("edge", 40, UNITS_PER_LSB * (40 - MIDSCALE), UNITS_PER_LSB / 4, low[0], high[0]);
-    find_transition("edge", 41, high[0] + UNITS_PER_LSB, UNITS_PER_LSB / 4, low[1], high[1], high[0], 40);
+    guess = UNITS_PER_LSB * (40 - MIDSCALE);
+    convert("edge", guess, code);
+    find_transition("edge", 40, guess, UNITS_PER_LSB / 4, low[0], high[0], 0, 1, guess, code);
+
+    // Input units a code, from the first conversion to the edge into 40.
+    // Each next edge is then expected within a few units of one code
+    // further, and its search starts an eighth of an LSB above that.
+    edge_low = (low[0] + high[0]) / 2.0;
+    per_code = (code > 36 && code < 44) ? UNITS_PER_LSB : (edge_low - guess) / (40 - code - 0.5);
+    find_transition("edge", 41, $rtoi(edge_low + per_code) + UNITS_PER_LSB / 8, UNITS_PER_LSB / 4,
+                    low[1], high[1], UNITS_PER_LSB / 4);
+
     // The differential transfer is close to odd, so the edge into 983
     // lies near the negated edge into 41, gain error and all.
-    find_transition("edge", 983, -(low[1] + high[1]) / 2, UNITS_PER_LSB / 4, low[2], high[2]);
-    find_transition("edge", 984, high[2] + UNITS_PER_LSB, UNITS_PER_LSB / 4, low[3], high[3], high[2], 983);
+    find_transition("edge", 983, -(low[1] + high[1]) / 2, UNITS_PER_LSB / 4, low[2], high[2], UNITS_PER_LSB / 2);
+    edge_high = (low[2] + high[2]) / 2.0;
+    find_transition("edge", 984, $rtoi(edge_high + per_code) + UNITS_PER_LSB / 8, UNITS_PER_LSB / 4,
+                    low[3], high[3], UNITS_PER_LSB / 4);
 
     // inputs on the converter's own code centres
     centre_low  = (low[0] + high[0] + low[1] + high[1]) / 4.0;
