@@ -99,36 +99,30 @@ gate-test: $(BUILD)/flow/brasa_sar.v
 	grep -q "^unknown_outputs = 0$$" $(GATE_LOGIC)/reset.log
 
 # ----------------------------------------------------------------------
-# Controller in kit cells for the power bench
+# Controller in kit cells for the transistor benches
 # ----------------------------------------------------------------------
-# The power bench simulates the controller from the flow's final netlist.
-# A Yosys synthesis of the RTL into the same cells can stand in, with
-# CONTROLLER_NETLIST=$(BUILD)/synth/brasa_sar.v, but it uses other cells,
-# so the power bench's cell list must then change with it. The subcircuit
-# is always rewritten, so it never lags the netlist named.
+# OpenROAD writes the final database as a subcircuit of kit cells. The
+# subcircuit is always rewritten, so it never lags the flow, and a cell
+# that the power bench does not list fails here, before a run.
 
-HD_KIT             := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-HD_LIBERTY         := $(HD_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-HD_SPICE           := $(HD_KIT)/spice/sky130_fd_sc_hd.spice
-CONTROLLER_NETLIST ?= $(BUILD)/flow/brasa_sar.v
-CONTROLLER_SPICE   := $(BUILD)/power/brasa_sar.spice
-CONTROLLER_PORTS   := clk rst_n cmp track eq cmpclk up[8:0] dn[8:0] dout[9:0] done
-NOT_USED           := -dont_use *lpflow* -dont_use *probe*
+HD_SPICE         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_DATABASE    := $(BUILD)/flow/orfs/results/sky130hd/brasa_sar/base/6_final.odb
+CONTROLLER_SPICE := $(BUILD)/power/brasa_sar.spice
 
-.PHONY: synth controller-spice
-synth: $(BUILD)/synth/brasa_sar.v
-
-$(BUILD)/synth/brasa_sar.v: rtl/brasa_sar.sv
-	@mkdir -p $(@D)
-	yosys -q -l $(@D)/yosys.log -p "read_slang $<; synth -top brasa_sar -flatten; \
-	    dfflibmap -liberty $(HD_LIBERTY) $(NOT_USED); abc -liberty $(HD_LIBERTY) $(NOT_USED); \
-	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	    opt_clean -purge; tee -o $(@D)/stat.txt stat -liberty $(HD_LIBERTY); write_verilog -noattr -noexpr $@"
-
-controller-spice: $(CONTROLLER_NETLIST)
-	python3 scripts/verilog_to_spice.py $(CONTROLLER_NETLIST) --top brasa_sar \
-	    --cells $(HD_SPICE) --liberty $(HD_LIBERTY) --ports "$(CONTROLLER_PORTS)" \
-	    --bench-cells signoff/brasa.toml power -o $(CONTROLLER_SPICE)
+.PHONY: controller-spice
+controller-spice: $(BUILD)/flow/brasa_sar.v
+	@mkdir -p $(dir $(CONTROLLER_SPICE))
+	rm -f $(CONTROLLER_SPICE)
+	FLOW_DATABASE=$(FLOW_DATABASE) CELL_SPICE=$(HD_SPICE) CONTROLLER_SPICE=$(CONTROLLER_SPICE) \
+	    openroad -no_init -no_splash -threads 1 -exit flow/write_cdl.tcl > $(BUILD)/power/write_cdl.log 2>&1 \
+	    || { cat $(BUILD)/power/write_cdl.log; exit 1; }
+	@grep -q '^\.SUBCKT brasa_sar ' $(CONTROLLER_SPICE)
+	@missing=$$(python3 -c 'import re, sys, tomllib; \
+	    benches = tomllib.load(open("signoff/brasa.toml", "rb"))["bench"]; \
+	    listed = {cell for bench in benches if bench["name"] == "power" for cell in bench["cell"]}; \
+	    used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$$", open(sys.argv[1]).read(), re.M)); \
+	    print(" ".join(sorted(used - listed)))' $(CONTROLLER_SPICE)) && test -z "$$missing" \
+	    || { echo "Error: the power bench does not list $$missing" >&2; exit 1; }
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -31,12 +31,14 @@ vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 * clock through a kit clock buffer
 xclock_buffer clock_in 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_2
 
-* controller from its gate-level netlist
-xcontroller clock reset_n cmp track eq cmpclk
-+ up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-+ vdd 0 brasa_sar
+* controller from the flow's final netlist, in the port order that
+* OpenROAD writes
+xcontroller clock cmp cmpclk
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 done
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ eq reset_n track
++ up0 up1 up2 up3 up4 up5 up6 up7 up8
++ 0 vdd brasa_sar
 
 xcore vdd 0 vref vinp vinn track eq cmpclk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0

@@ -524,7 +524,7 @@ below (S+X, run E, made by ``make datasheet-plots`` from that run).
 Supply and reference power are taken together over one whole conversion
 at 100 kS/s, between two rising edges of DONE, after the first conversion
 that follows reset. The controller runs at
-transistor level from its gate-level netlist in sky130_fd_sc_hd cells,
+transistor level from the flow's final netlist in sky130_fd_sc_hd cells,
 beside the analog blocks (bench ``power``). The clock and reset enter
 through 1 kOhm, the supply through 1 Ohm and the reference through
 500 Ohm. The input is held at 0.3 V differential about 0.6 V and TRIM at

@@ -182,8 +182,8 @@ after a falling edge.
 
 The power bench ran the controller in d_cosim, which counts no logic
 power, and printed 2.28 uW for the analog blocks alone. It now simulates
-the controller at transistor level from its gate-level netlist, which
-``scripts/verilog_to_spice.py`` turns into a subcircuit of kit cells.
+the controller at transistor level from the flow's final netlist as a
+subcircuit of kit cells (note 1.14 on the writer).
 
 Before the flow's netlist was built, a Yosys synthesis of the same RTL
 stood in (151 cells, 1921 MOSFETs). Averaged over four conversions it
@@ -268,7 +268,9 @@ power bench's cell list, signoff refused the run ("the deck of bench
 power does not instantiate ..."). The list now holds only the cells of
 the flow's netlist and of the converter core. ``make controller-spice``
 fails with the missing names when the netlist uses a cell that the list
-lacks, so a change of the flow's cells shows before a run.
+lacks, so a change of the flow's cells shows before a run. The netlist
+that OpenROAD writes keeps the tap cells (sky130_fd_sc_hd__tapvpwrvgnd_1,
+no devices), so they are listed too.
 
 1.12 CI time of the converter's sign-off
 ----------------------------------------
@@ -332,6 +334,26 @@ planted faults, which now include a system bench run at each corner for
 the decoupling fault; the shell's clock gave 284 min of user CPU. Cutting
 it to the 30 minutes that CI aims at is still open (``ci_time`` on the
 pending list).
+
+1.14 Controller netlist from the flow's own writer
+--------------------------------------------------
+
+The power and controller benches simulate the controller from the flow's
+final database, which OpenROAD's ``write_cdl`` writes as a subcircuit of
+kit cells (``flow/write_cdl.tcl``, run by ``make controller-spice``). The
+kit's own SPICE library is the master file, so the port order of every
+instance is that of the cells that the benches simulate. This replaced a
+project script of 515 lines that read the flow's Verilog with its own
+tokenizer. The written netlist keeps the 96 tap cells of the layout, which
+hold no devices, and its ports come in OpenROAD's order (buses from bit 0,
+then VSS and VDD), which the decks follow.
+
+The power bench gave 5.12398 uW on the new netlist, 3.99119 uW from VDD
+and 1.13280 uW from VREF, code 646 at both DONE pulses (S+X, ``signoff
+sim signoff/brasa.toml power --corner tt`` on 2026-12-26, commit 76b902b
+with the new writer, 797 s of one core), against 5.12399 uW in CI run E
+from the old script's netlist, so the figure moved by less than 1e-5 of
+itself.
 
 2. Comparator
 =============

@@ -169,7 +169,8 @@ outputs), as on the RTL.
 
 `make power` runs the whole-macro power bench alone, as the sign-off runs
 it, with the controller on transistors from the flow's netlist
-(`make controller-spice` turns that netlist into SPICE). `make signoff`
+(`make controller-spice` writes the final database as a subcircuit of
+kit cells with OpenROAD's `write_cdl`). `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run`
 does all three on a fresh machine.
 
@@ -231,7 +232,7 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: brasa_frontend, brasa_comparator and brasa_dac_driver drawn by hand, brasa_cdac_array typed out by its script |
-| `scripts/` | script that types out the regular array schematic and the layout's plan, the layout picture, the crossing table, the gate-level netlist to SPICE, the datasheet plots |
+| `scripts/` | script that types out the regular array schematic and the layout's plan, the layout picture, the crossing table, the datasheet plots |
 | `layout/` | Magic Tcl script that draws the DAC unit array |
 | `spice/` | SPICE levels above the leaf cells: brasa_cdac, brasa_core |
 | `rtl/`, `cosim/` | SAR controller in SystemVerilog and its d_cosim wrapper |
