@@ -350,8 +350,8 @@ then VSS and VDD), which the decks follow.
 
 The power bench gave 5.12398 uW on the new netlist, 3.99119 uW from VDD
 and 1.13280 uW from VREF, code 646 at both DONE pulses (S+X, ``signoff
-sim signoff/brasa.toml power --corner tt`` on 2026-12-26, commit 76b902b
-with the new writer, 797 s of one core), against 5.12399 uW in CI run E
+sim signoff/brasa.toml power --corner tt`` on 2026-12-26, on the files
+of commit 921f985, 797 s of one core), against 5.12399 uW in CI run E
 from the old script's netlist, so the figure moved by less than 1e-5 of
 itself.
 
