@@ -165,6 +165,29 @@ power-tight: netlist layout controller-spice
 	signoff sim benches/power.toml power --corner tt -j 1 --at tightening=10 --out $(BUILD)/power_tight
 	cat $(BUILD)/power_tight/spec/power/tt_tightening_10.0/post.log
 
+# The controller bench (the flow's netlist on transistors against the RTL)
+# at the two crossings of its rows' corners that the sign-off leaves out:
+# the slow corner hot and the fast corner cold. make -j 2 runs both at
+# once. controller-tight reruns it at ss_cold at tenfold tighter reltol
+# and maximum step, for the design notes.
+CONTROLLER_RUNS := $(BUILD)/controller_corners
+CONTROLLER_FIGURES := "^(mismatches|compared_samples|sample_instants|strobe_[a-z_]*margin_ns|enable_changes_[a-z]*|temperature_c|ngspice_cpu_s|time_points|strobe [a-z]*:|mismatched) "
+
+.PHONY: controller-corners controller-ss-hot controller-ff-cold controller-tight
+controller-corners: controller-ss-hot controller-ff-cold
+	@for run in ss_hot ff_cold; do echo "$$run:"; \
+	    grep -hE $(CONTROLLER_FIGURES) $(CONTROLLER_RUNS)/$$run/spec/controller/*/command.log || exit 1; done
+
+controller-ss-hot: controller-spice
+	signoff sim signoff/brasa.toml controller --corner ss_cold --at temp=125 -j 1 --out $(CONTROLLER_RUNS)/ss_hot
+
+controller-ff-cold: controller-spice
+	signoff sim signoff/brasa.toml controller --corner ff_hot --at temp=-40 -j 1 --out $(CONTROLLER_RUNS)/ff_cold
+
+controller-tight: controller-spice
+	signoff sim benches/controller.toml controller --corner ss_cold --at tightening=10 -j 1 --out $(BUILD)/controller_tight
+	grep -hE $(CONTROLLER_FIGURES) $(BUILD)/controller_tight/spec/controller/*/command.log
+
 # Drift of a part trimmed far into its span: the drift procedure on two
 # mismatch samples with three comparator sigmas (9.3 mV, from the
 # comparator bench) and with minus the span's own width (25 mV) added at
