@@ -171,7 +171,7 @@ power-tight: netlist layout controller-spice
 # once. controller-tight reruns it at ss_cold at tenfold tighter reltol
 # and maximum step, for the design notes.
 CONTROLLER_RUNS := $(BUILD)/controller_corners
-CONTROLLER_FIGURES := "^(mismatches|compared_samples|sample_instants|strobe_[a-z_]*margin_ns|enable_changes_[a-z]*|temperature_c|ngspice_cpu_s|time_points|strobe [a-z]*:|mismatched) "
+CONTROLLER_FIGURES := "^(mismatches|compared_samples|compared_outputs|sample_instants|strobe_[a-z_]*margin_ns|enable_changes_[a-z]*|temperature_c|ngspice_cpu_s|time_points|strobe [a-z]*:|mismatched) "
 
 .PHONY: controller-corners controller-ss-hot controller-ff-cold controller-tight
 controller-corners: controller-ss-hot controller-ff-cold
