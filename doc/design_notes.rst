@@ -335,6 +335,114 @@ the decoupling fault; the shell's clock gave 284 min of user CPU. Cutting
 it to the 30 minutes that CI aims at is still open (``ci_time`` on the
 pending list).
 
+1.13 Controller on transistors beyond the Liberty corners
+---------------------------------------------------------
+
+The flow times the controller only at ss_n40C_1v60 and ff_n40C_1v95
+(note 1.9), and the converter benches run the RTL at zero delay, so
+nothing checked the hardened controller at 125 C, 1.62 V or 1.98 V. The
+controller bench (``benches/controller.py``) now simulates the flow's
+final netlist alone at transistor level, from ``make controller-spice``,
+as the power bench feeds it: CLK through a clkbuf_2 from a source behind
+1 kOhm with 2 ns edges, RST_N behind 1 kOhm released 214 ns after a
+falling edge, and a comparator pattern on CMP behind 1 kOhm with 2 ns
+edges, 143 ns into the low half of each compare cycle. Each output drives
+the buffers and inverters that the core hangs on it, read from the core's
+netlist, or 5 fF for DOUT and DONE. After reset come two whole
+conversions, of codes 1010101010 and 0101010101, so that every DOUT, UP
+and DN bit and DONE takes both values and CMP changes at every compare
+cycle. Icarus runs the RTL on the same pattern, and all 32 output bits
+are compared at a quarter and three quarters of every one of the 29
+periods, 1856 samples, with a level under 20 % or over 80 % of VDD as a
+logic value and anything between as a mismatch. The bench fails when the
+pattern leaves an RTL output at one value.
+
+The bench finds each strobe's gate from the netlist as the timing script
+does (note 1.7): the first cell with more than one input behind the port,
+its pin that the clock port reaches through single-input cells, and its
+pin from a flip-flop. Each change of the enable at half the supply is
+paired with the rising crossing of the gate's clock pin nearest it. The
+hold side runs from that edge to the change and the setup side from the
+change to the next falling edge at the gate. ``strobe_margin_ns`` is the
+least of both sides over both gates and all changes, four a gate; the
+hold side sets it. The bench also prints ``strobe_hold_margin_ns`` and
+``strobe_setup_margin_ns``.
+
+The first runs took 650 s of one core at ss_cold, more than the 8 minutes
+a corner that CI can spare. The deck has no d_cosim device, and with ``.options
+klu`` the same deck took 379 s for 6209 time points against 6220, so the
+bench uses KLU (note 1.5 found it stalling only beside d_cosim). ngspice
+read ``v(eq)`` in the ``write`` command as a comparison and wrote
+nothing, so the deck names each output's node with the suffix ``_out``.
+
+Runs T1 to T4 were made on 2026-12-26 at commit bacd17a: T1 and T2 with
+``signoff sim signoff/brasa.toml controller --corner ss_cold`` (and
+``ff_hot``) ``-j 1``, and T3 and T4 with ``make controller-corners``,
+which runs the slow corner at 125 C and the fast one at -40 C through
+``--at temp``. Each run senses the circuit's temperature from a source on
+``temper`` and fails unless it is the corner's. The figures come from the
+flow's netlist in the kit's cell netlists, schematic-level cells with no
+extracted wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 16 16 16 14
+
+   * - Run
+     - Mismatches of 1856
+     - Hold side, CMPCLK gate (ns)
+     - Hold side, EQ gate (ns)
+     - Setup side, least (ns)
+     - CPU of ngspice (s)
+   * - T1: ss_cold (ss, 1.62 V, -40 C)
+     - 0
+     - 0.5828
+     - 0.5717
+     - 356.60
+     - 387
+   * - T2: ff_hot (ff, 1.98 V, 125 C)
+     - 0
+     - 0.2834
+     - 0.2832
+     - 356.95
+     - 353
+   * - T3: ss, 1.62 V, 125 C
+     - 0
+     - 0.5282
+     - 0.5448
+     - 356.54
+     - 311
+   * - T4: ff, 1.98 V, -40 C
+     - 0
+     - 0.2601
+     - 0.2550
+     - 357.08
+     - 477
+
+The rows ``controller_mismatches`` (at most 0) and
+``controller_strobe_margin`` (at least 0 ns) hold at ss_cold and ff_hot:
+0 and 0.5717 ns, 0 and 0.2832 ns. For the same netlist with its extracted
+wiring, OpenSTA gives hold-side margins of 1.202 and 1.237 ns at
+ss_n40C_1v60 and 0.336 and 0.357 ns at ff_n40C_1v95 after the 0.05 ns
+uncertainty. On transistors at ss_cold the clock at the EQ gate rises
+0.57 ns after the clock source's half-supply point, and the enable
+follows it by 0.57 ns. A run takes 6.5 min of one core at ss_cold and
+6 min at ff_hot, 12.5 min for the two in the sign-off, and 5 and 8 min
+in runs T3 and T4.
+
+Run T5 is T1's deck at reltol 1e-5 and a maximum step of 1 ns
+(``signoff sim benches/controller.toml controller --corner ss_cold --at
+tightening=10``, as ``make controller-tight`` runs it, on 2026-12-26, with
+the bench of commit d5aaf17 before it printed its count of time points).
+It took 1192 s of one core for 33121 time points. It gave 0 mismatches,
+hold-side margins of 0.5775 ns (CMPCLK) and 0.5885 ns (EQ) and a least
+setup side of 356.68 ns. The least margin moved from 0.5717 to 0.5775 ns,
+and the EQ gate's by 0.017 ns, so the margins hold to about 0.02 ns at
+the bench's settings, 3 % of the least of them, which leaves both rows'
+verdicts as they are. The tight run comes close to the 30 minutes that a
+sign-off run may take, and would pass them on a loaded machine, so
+``benches/controller.toml`` gives it more.
+
 1.14 Controller netlist from the flow's own writer
 --------------------------------------------------
 

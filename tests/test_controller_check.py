@@ -301,3 +301,24 @@ def test_tight_run_and_power_bench_list_the_same_kit_cells():
     cells = bench_cells("signoff/brasa.toml", "controller")
     assert cells == bench_cells("benches/controller.toml", "controller")
     assert cells == [cell for cell in bench_cells("signoff/brasa.toml", "power") if cell.startswith(bench.KIT)]
+
+
+def test_listed_cell_that_the_deck_does_not_use_fails(kit):
+    subcircuit = strobes(kit)
+    used = {item.cell for item in subcircuit.instances} | {bench.CLOCK_BUFFER}
+    given = {cell: kit[0][cell] for cell in used}
+    assert bench.bench_cells(given, subcircuit, []) == used
+    with pytest.raises(bench.BenchError, match="o41a_1"):
+        bench.bench_cells(given | {"sky130_fd_sc_hd__o41a_1": []}, subcircuit, [])
+
+
+def test_core_loads_every_strobe_and_move_with_its_own_cells(kit):
+    lines, loaded = bench.core_loads((ROOT / "spice" / "brasa_core.spice").read_text(), *kit)
+    assert loaded == {name for name in check.OUTPUTS if not name.startswith("dout") and name != "done"}
+    assert len(lines) == 3 + 8 * 4 + 2
+    cells = {line.split()[1]: sorted(other.split()[-1] for other in lines if other.split()[1] == line.split()[1])
+             for line in lines}
+    assert cells["eq_out"] == ["sky130_fd_sc_hd__buf_2"]
+    assert cells["up5_out"] == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]
+    assert cells["dn0_out"] == ["sky130_fd_sc_hd__inv_1"]
+    assert len({line.split()[-2] for line in lines}) == len(lines)
