@@ -45,6 +45,7 @@ FIRST_COMPARE, LAST_COMPARE = 2, 11
 # the base settings; a run at --at tightening=N divides both by N
 RELTOL = 1e-4
 STEP = 10e-9
+# ngspice time limit, inside the 30 minutes that signoff gives a command
 LIMIT_S = 1500
 DOUT_LOAD = "5f"
 LEVELS = ("0", "{vdd}")
