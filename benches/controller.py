@@ -53,7 +53,7 @@ LEVELS = ("0", "{vdd}")
 # deck nodes of the controller's inputs and rails; an output's node is
 # its name and OUTPUT, since ngspice reads v(eq) as a comparison
 OUTPUT = "_out"
-INPUT_NODES = {"clk": "clock", "rstn": "reset_n", "cmp": "cmp", "vpwr": "vdd", "vgnd": "0"}
+INPUT_NODES = {"clk": "clock", "rstn": "reset_n", "cmp": "cmp", "vdd": "vdd", "vss": "0"}
 
 DECK = """BRASA controller from the flow's netlist, alone
 .include {header}

@@ -140,7 +140,13 @@ def liberty_pins(text):
     return cells
 
 
+SUPPLY_PINS = {"VGND", "VNB", "VPB", "VPWR"}
+
+
 def _pins_of(instance, pins, direction):
+    # tap cells have supply pins only, and no Liberty view
+    if instance.cell not in pins and set(instance.pins) <= SUPPLY_PINS:
+        return []
     if instance.cell not in pins:
         raise MeasureError(f"the Liberty file has no cell {instance.cell} of instance {instance.name}")
     return [pin for pin in instance.pins if pins[instance.cell].get(pin, ("", False))[0] == direction]

@@ -76,6 +76,23 @@ def test_instance_of_an_unknown_cell_fails(kit):
         strobes(kit, text)
 
 
+def with_cell(text, line):
+    return text.replace(".ends brasa_sar", line + "\n.ends brasa_sar")
+
+
+def test_tap_cell_without_liberty_is_passed_over(kit):
+    text = with_cell((CASES / "controller_strobes.spice").read_text(),
+                     "xtap_0 VGND VPWR sky130_fd_sc_hd__tapvpwrvgnd_1")
+    gate = check.strobe_gate(strobes(kit, text), kit[1], "cmpclk", "clk")
+    assert (gate.instance, gate.enable_node) == ("x_143_", "window_n")
+
+
+def test_cell_with_signal_pins_and_no_liberty_fails(kit):
+    pins = {cell: value for cell, value in kit[1].items() if cell != "sky130_fd_sc_hd__buf_8"}
+    with pytest.raises(check.MeasureError, match="no cell sky130_fd_sc_hd__buf_8"):
+        check.strobe_gate(strobes(kit), pins, "cmpclk", "clk")
+
+
 def test_truncated_subcircuit_fails(kit):
     text = (CASES / "controller_strobes.spice").read_text().replace(".ends brasa_sar", "")
     with pytest.raises(check.MeasureError, match="no .ends"):
@@ -85,15 +102,15 @@ def test_truncated_subcircuit_fails(kit):
 def test_controller_instance_follows_the_subckt_port_order(kit):
     ports = "clk rst_n cmp track eq cmpclk " + " ".join(f"up_{bit}" for bit in range(8, -1, -1)) + " " + \
             " ".join(f"dn_{bit}" for bit in range(8, -1, -1)) + " " + " ".join(f"dout_{bit}" for bit in range(9, -1, -1))
-    forward = check.Subcircuit("brasa_sar", ports.split() + ["done", "VPWR", "VGND"], [])
+    forward = check.Subcircuit("brasa_sar", ports.split() + ["done", "VDD", "VSS"], [])
     line = bench.controller_instance(forward).replace("\n+", "")
     assert line.split()[:4] == ["xcontroller", "clock", "reset_n", "cmp"]
     assert line.split()[-4:] == ["done_out", "vdd", "0", "brasa_sar"]
-    turned = check.Subcircuit("brasa_sar", ["VGND", "done", *reversed(ports.split()), "VPWR"], [])
+    turned = check.Subcircuit("brasa_sar", ["VSS", "done", *reversed(ports.split()), "VDD"], [])
     line = bench.controller_instance(turned).replace("\n+", "")
     assert line.split()[1:3] == ["0", "done_out"] and line.split()[-3:-1] == ["clock", "vdd"]
     with pytest.raises(bench.BenchError, match="no port for done"):
-        bench.controller_instance(check.Subcircuit("brasa_sar", ports.split() + ["VPWR", "VGND"], []))
+        bench.controller_instance(check.Subcircuit("brasa_sar", ports.split() + ["VDD", "VSS"], []))
 
 
 # ----------------------------------------------------------------------
