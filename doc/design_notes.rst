@@ -375,6 +375,18 @@ bench uses KLU (note 1.5 found it stalling only beside d_cosim). ngspice
 read ``v(eq)`` in the ``write`` command as a comparison and wrote
 nothing, so the deck names each output's node with the suffix ``_out``.
 
+KLU was also tried on the power bench, whose time the controller sets
+(5 us of it took 74 s of analysis against 99 s, with the same time points
+and the same supply charge within 2e-7). Over the whole bench it took 529 s
+instead of 797 s, but the second DONE pulse came one cycle early. In a run
+that saved every node, cycle[0] of the counter flipped at the falling
+clock edge at 11.07 us, during a step of 0.78 ns that began 0.5 ns after
+the clock source's breakpoint, while its own clock pin was still high, so
+the state 13 lasted half a cycle. The default solver's run shows no such
+flip. The power bench therefore keeps the default solver. The controller
+bench would show such a flip as mismatched samples, not as a pass, and
+its runs at four corners and at tenfold tighter settings show none.
+
 Runs T1 to T4 were made on 2026-12-26 at commit bacd17a: T1 and T2 with
 ``signoff sim signoff/brasa.toml controller --corner ss_cold`` (and
 ``ff_hot``) ``-j 1``, and T3 and T4 with ``make controller-corners``,
@@ -442,6 +454,16 @@ the bench's settings, 3 % of the least of them, which leaves both rows'
 verdicts as they are. The tight run comes close to the 30 minutes that a
 sign-off run may take, and would pass them on a loaded machine, so
 ``benches/controller.toml`` gives it more.
+
+Runs T1 to T4 used the netlist of the project's earlier Verilog-to-SPICE
+script. On the netlist that OpenROAD writes (note 1.14), with its tap
+cells and its own port order, runs T6 and T7 (``signoff sim`` at ss_cold
+and ff_hot, 2026-12-26, on the files of commit c8c9859) gave 0
+mismatches and 0.5717 and 0.2832 ns, the figures of T1 and T2, in 373 and
+347 s of ngspice. Runs T8 and T9 (``make -j2 controller-corners``, the
+same day and files) gave 0 mismatches at ss, 1.62 V, 125 C and at ff,
+1.98 V, -40 C, with least margins of 0.5281 ns (CMPCLK gate) and
+0.2555 ns (EQ gate), in 314 and 474 s.
 
 1.14 Controller netlist from the flow's own writer
 --------------------------------------------------

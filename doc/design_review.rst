@@ -10,8 +10,10 @@ of the first whole converter, which ran its benches and cases beyond them,
 rows D8 to D10 from runs of the drawn array and of the power-up, and rows
 E1 to E6 from the model, the controller's flow, the whole-macro power and
 the converter's sign-off time, rows F1 to F5 from a review of the
-converter's code widths, its reference and its front-end benches, and rows
-G1 and G2 from a review of the oxide figure and of the trim bank's place. A cover marked *pending* names a
+converter's code widths, its reference and its front-end benches, rows
+G1 and G2 from a review of the oxide figure and of the trim bank's place,
+and rows H1 to H3 from a review of the controller beyond its Liberty
+corners, of CI's time and of the controller's netlist writer. A cover marked *pending* names a
 part that is not built yet and stands in ``signoff/pending``.
 
 1. Findings
@@ -268,8 +270,10 @@ The findings and their covers are listed in the following table.
    * - E4
      - The kit's Liberty corners stop at 100 C and at 1.60 and 1.95 V.
      - minor
-     - None available: the flow times ss_n40C_1v60 and ff_n40C_1v95.
-     - *pending*: ``flow_temperature``.
+     - The flow times ss_n40C_1v60 and ff_n40C_1v95, and the controller
+       bench runs the flow's netlist on transistors beyond them (H1).
+     - Project rows ``controller_mismatches`` and
+       ``controller_strobe_margin``; ``make controller-corners``.
    * - E5
      - The startup bench released reset at a rising clock edge, inside
        the controller's recovery window.
@@ -374,3 +378,38 @@ The findings and their covers are listed in the following table.
        ``trim_lower``, ``trim_span``, ``offset_drift`` and
        ``comparator_decision``; ``make drift-span`` (worst 2.41 LSB at
        -40 C); planted fault ``tests/faults/trim_sign_backwards.patch``.
+   * - H1
+     - No check stood in for the controller above 100 C or at 1.62 and
+       1.98 V. The flow times ss_n40C_1v60 and ff_n40C_1v95 only, the
+       converter benches run the RTL at zero delay, and only the power
+       bench ran the flow's netlist on transistors, at tt.
+     - serious
+     - The controller bench runs the flow's final netlist at transistor
+       level in kit cells, alone with its clock buffer and the core's
+       loads, through reset and two conversions, and compares all 32
+       output bits with the RTL in Icarus in both halves of every cycle
+       (1856 samples). It also times each strobe gate's enable against
+       the clock at that gate (design note 1.13).
+     - Project rows ``controller_mismatches`` (0) and
+       ``controller_strobe_margin`` (at least 0 ns) at ss_cold and
+       ff_hot; ``make controller-corners`` at ss, 1.62 V, 125 C and ff,
+       1.98 V, -40 C; ``make controller-tight``;
+       ``tests/test_controller_check.py``.
+   * - H2
+     - CI had no margin on its 30 minutes. A converter run took 1000 to
+       1100 s of one core against signoff's 30-minute time-out, and a run
+       of ``.ci/run`` on a machine loaded to 12 to 17 processes timed out
+       three runs.
+     - serious
+     - CI_TIME_FIX
+     - CI_TIME_COVER
+   * - H3
+     - A hand-written tool of 515 lines, with its own Verilog tokenizer,
+       turned the flow's netlist into SPICE, where OpenROAD has a writer.
+     - minor
+     - OpenROAD's ``write_cdl`` writes the final database as a subcircuit
+       of kit cells, with the kit's SPICE library as the master file, and
+       the script and its tests are gone (design note 1.14). The power
+       bench gave 5.12398 uW on the new netlist against 5.12399 uW.
+     - Locked row ``power``; ``make controller-spice`` fails on a cell
+       that the power bench does not list.
