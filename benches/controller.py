@@ -2,10 +2,6 @@
 # ----------------------------------------------------------------------
 # controller.py    Flow's controller on transistors against its RTL
 # ----------------------------------------------------------------------
-# The flow's final netlist in kit cells, alone with its clock buffer and
-# the core's loads, through reset and two conversions, and the RTL in
-# Icarus on the same pattern. Every output is compared in both halves of
-# every cycle, and each strobe gate's enable is timed against its clock.
 
 import os
 import resource

@@ -46,14 +46,15 @@ it, as shown in the following table.
 
 Unless a row says otherwise, the figures come from the sign-off run
 ``signoff run signoff/brasa.toml`` made by ``.ci/run`` in a fresh clone on
-2026-12-25 at commit 655ce2a (run E). Runs A, B, C and D are earlier
-sign-off runs of the same kind (commits 85d1291, fae0c04, 0d96e49 and
-dc019dc). Converter figures are taken at
+2026-12-26 at commit 9f58b07 (run F). Runs A to E are earlier
+sign-off runs of the same kind (commits 85d1291, fae0c04, 0d96e49,
+dc019dc and 655ce2a). Converter figures are taken at
 reltol 1e-4, where tenfold tighter settings leave every code unchanged
 (row ``convergence``). In that run the controller runs in Icarus through
 d_cosim, beside the analog blocks on transistors, except in the power
 bench, where it runs at transistor level from the flow's netlist (section
-7, which also lists the power runs P1 to P4 made outside it).
+7, which also lists the power runs P1 to P4 made outside it), and in the
+controller bench of section 4.
 
 2. Block diagram
 ================
@@ -165,6 +166,39 @@ between DONE and the read of DOUT, and finds no unknown output. RST_N must be he
 low while the supplies ramp, and the first conversion after the ramp is
 then within 1 LSB of the settled code (section 5).
 
+The flow times the controller at ss_n40C_1v60 and ff_n40C_1v95, where the
+kit's Liberty ends. At the specification's extremes the flow's final
+netlist runs on transistors in the kit's cell netlists, without extracted
+wiring, and is compared with the RTL on one pattern of reset and two
+conversions, every output in both halves of every cycle. Its results are
+listed in the following table (S, controller bench, run F for ss_cold and
+ff_hot, ``make controller-corners`` on 2026-12-26 for the other two).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Mismatched samples of 1856
+     - Least enable margin after CLK at the gate
+     - Limit
+   * - ss, 1.62 V, -40 C (ss_cold)
+     - 0
+     - 0.572 ns
+     - 0, at least 0 ns
+   * - ff, 1.98 V, 125 C (ff_hot)
+     - 0
+     - 0.283 ns
+     - 0, at least 0 ns
+   * - ss, 1.62 V, 125 C
+     - 0
+     - 0.528 ns
+     - recorded
+   * - ff, 1.98 V, -40 C
+     - 0
+     - 0.256 ns
+     - recorded
+
 5. Electrical characteristics
 =============================
 
@@ -187,9 +221,9 @@ for the others. An empty cell is a corner at which the row is not run.
      - Status
    * - Telemetry error after trim, 8 DC inputs
      - at most 3 LSB, 1 LSB at tt
-     - 0.004 LSB
-     - 0.005 LSB
-     - 0.005 LSB
+     - 0.008 LSB
+     - 0.008 LSB
+     - 0.008 LSB
      - S+X
      - met
    * - Gain error, line through the two outermost codes
@@ -252,21 +286,21 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
    * - Offset after trim, 3 mismatch samples, 27 C
      - within 1 LSB
-     - -0.55 to 0.16 LSB
+     - -0.53 to 0.16 LSB
      -
      -
      - S+X
      - met
    * - Offset before trim, same samples
      - reported
-     - -0.55 to 3.26 LSB
+     - -0.53 to 3.25 LSB
      -
      -
      - S+X
      - reported
    * - Offset at -40 C and 125 C after the 27 C trim
      - within 5 LSB
-     - -0.63 to 0.62 LSB
+     - -0.59 to 0.59 LSB
      -
      -
      - S+X
@@ -383,7 +417,7 @@ for the others. An empty cell is a corner at which the row is not run.
      - met
 
 The model's rows come from the system, agreement and widths benches of
-run E. The model takes its weights, parasitic, offset, trim step, track
+run F. The model takes its weights, parasitic, offset, trim step, track
 settling and decision shift from block circuits at the same corner, and its
 comparator noise from a .noise estimate (390 uV rms at tt, 314 uV at
 ss_cold, 446 uV at ff_hot), because ngspice has no periodic noise
@@ -421,12 +455,12 @@ transition, and the INL is taken at each transition. The ramp is run by ``make
 model-plots`` (``scripts/plot_datasheet.py``, figures by
 ``measure/linearity.py``), about 1.5 min of one core a corner.
 
-The parameters come from the system bench of run E at each corner. They
+The parameters come from the system bench of run F at each corner. They
 take the DAC array from its extracted layout and the other blocks from
 their schematics, and they carry the decision shift after the MSB move
 (doc/brasa_model.rst). The worst figures of each corner are shown in the
-following table (M, run E), with the widths of codes 510 to 513 on
-transistors beside them (S+X, widths bench of run E, transitions found to
+following table (M, run F), with the widths of codes 510 to 513 on
+transistors beside them (S+X, widths bench of run F, transitions found to
 1/16 LSB).
 
 .. list-table::
@@ -473,7 +507,7 @@ density test, so much of the DNL plotted is noise of the test and not of
 the array. The INL shows steps at multiples of 128 codes, where the
 largest capacitors switch. The model's widths of codes 510 to 513 lie
 within 0.031 LSB of the transistors' at every corner. The INL and the DNL
-of each corner are plotted below (M, run E, generated by ``make
+of each corner are plotted below (M, run F, generated by ``make
 datasheet-plots`` from that run).
 
 .. image:: brasa_inl.png
@@ -485,7 +519,7 @@ datasheet-plots`` from that run).
 
 The system bench converts a coherent record of 4096 points of a sine at
 -1 dBFS on bin 409 (9.99 kHz at 100 kS/s) after the trim search. The
-spectrum of each corner's record from run E is plotted below with no
+spectrum of each corner's record from run F is plotted below with no
 window (M, made by ``make datasheet-plots``). The SNDR is 60.0 dB at tt,
 60.5 dB at ss_cold and 59.6 dB at ff_hot, above the 59 dB stretch at each,
 and the SFDR against the largest other bin is 83.7, 81.7 and 84.2 dBc.
@@ -514,7 +548,7 @@ pins and one conversion a step:
 The search takes five conversions and leaves at most one step of
 residue. The offsets of three mismatch samples before and after the
 search, and after it at both ends of the temperature range, are plotted
-below (S+X, run E, made by ``make datasheet-plots`` from that run).
+below (S+X, run F, made by ``make datasheet-plots`` from that run).
 
 .. image:: brasa_trim_residue.png
 
@@ -591,8 +625,9 @@ front end of design note 4.17, it gave 4.09, 1.13 and 5.23 uW; the
 decoupling cell draws no DC current in an operating point at tt, and
 the cause of the 0.05 uW more from VREF was not isolated. In run E, with
 the comparator of design note 2.11 and the front end of design note 4.18,
-it gave 3.99, 1.13 and 5.12 uW. Every run read code 646 at every
-conversion. The split of run E is plotted below, made by ``make
+it gave 3.99, 1.13 and 5.12 uW, and in run F, on the netlist that
+OpenROAD's ``write_cdl`` writes, the same to five digits. Every run read
+code 646 at every conversion. The split of run F is plotted below, made by ``make
 datasheet-plots`` from that run.
 
 .. image:: brasa_power_split.png
@@ -604,7 +639,7 @@ The DAC unit array is the one block drawn so far. It holds one side's 512
 units, drawn 1.75 x 1.75 um, in 16 rows of 32 inside a ring of 100 dummy
 units, with every capacitor of two units or more in point-symmetric pairs
 about the centre. The cell is 169.6 x 76.3 um. ``signoff run
-signoff/brasa_array.toml`` in the same CI run as run E ended SIGNOFF PASS,
+signoff/brasa_array.toml`` in the same CI run as run F ended SIGNOFF PASS,
 with the results shown in the following table (X).
 
 .. list-table::

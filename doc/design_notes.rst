@@ -331,9 +331,151 @@ per-device oxide figure of note 4.18 and the reference_lift row,
 ``.ci/run`` took 2496 s in a fresh clone (commit 655ce2a, run E), of which
 the converter's sign-off took 2000 s for its rows and 388 s for its four
 planted faults, which now include a system bench run at each corner for
-the decoupling fault; the shell's clock gave 284 min of user CPU. Cutting
-it to the 30 minutes that CI aims at is still open (``ci_time`` on the
-pending list).
+the decoupling fault; the shell's clock gave 284 min of user CPU.
+
+The cuts of run C were the first attempt at the CI time, and the two
+measures dropped then the second. A third attempt cut the work of the
+benches without changing a setting or a row:
+
+* The decision_bias circuit brackets 0.375 LSB either side of each ideal
+  transition instead of 1.5 LSB, which takes the same five last halvings
+  and gives the same figures, and its MSB runs stop after the first
+  decision. It takes 21 transient runs instead of 27, and about 0.7 of the
+  time.
+* The system bench prints the decision bias of its own decision_bias run,
+  so the decision_bias bench and its three runs are gone, and VREF's lift
+  has a small bench of its own (``reference``, the top_plate and
+  comparator_noise circuits), so the decoupling fault no longer runs the
+  system bench.
+* The offset search of the tester starts from its conversion at zero
+  input instead of converting it again, and steps half an LSB from it.
+  Each telemetry edge after the first starts one code above the last. An
+  offset takes 5 to 7 conversions instead of 8, and the four edges 12 to
+  14 instead of 15 to 18 (``tests/test_measure.py`` holds both counts).
+* The controller rows come first among the project rows, and the
+  controller bench uses KLU (note 1.13).
+
+With these and the new controller bench, ``.ci/run`` took 2133 s in a
+fresh clone (commit 9f58b07, run F), of which the converter's sign-off
+took 1778 s for its rows and 251 s for its four planted faults, and the
+build and tests 104 s. The CI shell's children used 237 min of CPU. The
+times of each bench's runs added up are listed in the following table,
+each run's wall time on the machine loaded with eight runs (file times of
+its run folder). The system and agreement benches run two processes at
+once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 16 16 28
+
+   * - Bench
+     - Runs
+     - Time, all runs (s)
+     - Longest run (s)
+     - Time-out (min)
+   * - telemetry
+     - 5
+     - 2859
+     - 642
+     - 30
+   * - widths
+     - 3
+     - 1709
+     - 594
+     - 90
+   * - drift
+     - 6
+     - 1412
+     - 252
+     - 30
+   * - convergence
+     - 3
+     - 1099
+     - 384
+     - 30
+   * - trim
+     - 3
+     - 1005
+     - 336
+     - 30
+   * - power
+     - 1
+     - 884
+     - 884
+     - 40
+   * - controller
+     - 2
+     - 847
+     - 437
+     - 30
+   * - agreement
+     - 1
+     - 704
+     - 704
+     - 30
+   * - frontend
+     - 3
+     - 699
+     - 237
+     - 30
+   * - startup
+     - 3
+     - 605
+     - 208
+     - 30
+   * - system
+     - 3
+     - 485
+     - 185
+     - 30
+   * - comparator
+     - 20
+     - 275
+     - 14
+     - 30
+   * - comparator_sweep
+     - 3
+     - 205
+     - 70
+     - 30
+   * - sampling
+     - 3
+     - 115
+     - 39
+     - 30
+   * - dac
+     - 3
+     - 104
+     - 37
+     - 30
+   * - reference
+     - 3
+     - 38
+     - 13
+     - 30
+
+Every run stayed under half its time-out, the closest being the power
+bench at 884 s of 2400 s and the agreement bench at 704 s of 1800 s. The
+runs add up to 13046 s, which eight cores need 1631 s for with perfect
+packing. The power and agreement rows are among the specification's, which
+signoff starts first, and they come after the telemetry, trim, drift,
+comparator, front-end and start-up rows, so these two runs start 560 and
+752 s in and end at about 1450 s. A schedule of the recorded run times in
+signoff's order gives 1779 s against the 1778 s seen, and no order of the
+project rows gives less than 1756 s. With the 251 s of the faults and the
+104 s of the build, CI needs at least 1986 s for this work, so the 30
+minutes stay out of reach until the benches themselves take less, and
+``ci_time`` stays on the pending list with this run's 2133 s.
+
+Three more measures were tried and not kept. Device bypass
+(``.options bypass=1``) took 29.8 s against 36.1 s for two conversions of
+the telemetry deck at tt, at different loads of the machine, but moved
+the code at zero input from 511 to 512. KLU in the power bench took 529 s
+instead of 797 s, but a flip-flop changed state at a falling clock edge
+(note 1.13). The front-end bench's deck stopped after track 5 took 134 s
+alone, against 228 to 237 s for the whole run in run F, so its 1 ms reset
+hold, which sets the condition of track 6 in the bootstrap_vgs row, takes
+a part of it but not most.
 
 1.13 Controller on transistors beyond the Liberty corners
 ---------------------------------------------------------
@@ -833,7 +975,10 @@ integration window at ff_hot (``signoff sim signoff/brasa.toml system
 --corner ff_hot``, 2026-12-25), against 0.10, 0.04 and 0.18 mV with the
 decoupling in that CI run. The project row ``reference_lift`` holds that lift to
 0.59 mV (0.25 LSB) at every corner, and the planted fault is now judged
-by it.
+by it. The row's figure now comes from the reference bench, which runs
+only the top_plate and comparator_noise circuits (note 1.12). In CI run F
+the patched copy read 1.65 mV at ff_hot and 0.15 mV at the lowest corner,
+so the fault was caught, and the four fault checks took 251 s.
 
 2.11 Trim bank on the integrating outputs
 -----------------------------------------

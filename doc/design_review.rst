@@ -401,8 +401,14 @@ The findings and their covers are listed in the following table.
        of ``.ci/run`` on a machine loaded to 12 to 17 processes timed out
        three runs.
      - serious
-     - CI_TIME_FIX
-     - CI_TIME_COVER
+     - Fewer transient runs in the decision_bias circuit, its bench folded
+       into the system bench, a small reference bench for the decoupling
+       fault, and tester searches that reuse their first conversion (design
+       note 1.12). CI run F took 2133 s with every run under half its
+       time-out, the longest the power bench at 884 s of 2400 s. Its runs
+       add up to 13046 s, so the 30 minutes stay out of reach without less
+       work in the benches.
+     - *pending*: ``ci_time``; the run-time table of design note 1.12.
    * - H3
      - A hand-written tool of 515 lines, with its own Verilog tokenizer,
        turned the flow's netlist into SPICE, where OpenROAD has a writer.

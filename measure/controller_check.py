@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # controller_check.py    Controller on transistors against its RTL
 # ----------------------------------------------------------------------
-# The strobe gates of a controller subcircuit in kit cells, the logic
-# levels of its outputs at fixed instants, their comparison with the
-# RTL's, and the margins of each strobe gate's enable against its clock.
 
 import math
 import re

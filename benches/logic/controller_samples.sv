@@ -1,9 +1,6 @@
 // ----------------------------------------------------------------------
 // controller_samples.sv    RTL outputs at the transistor bench's instants
 // ----------------------------------------------------------------------
-// The clock, reset and comparator pattern come from the file named by
-// +pattern=, as the transistor bench drives them (times of the sources'
-// half-supply crossings), and every output is printed at each instant.
 
 `timescale 1ns / 1ps
 
@@ -38,6 +35,7 @@ module controller_samples;
   initial begin
     real time_ns;
     int  value;
+    // times are the sources' half-supply crossings in the transistor deck
     if (!$value$plusargs("pattern=%s", pattern))
       $fatal(1, "no +pattern= file");
     file = $fopen(pattern, "r");

@@ -27,12 +27,12 @@ synchronous controller of 14 clock cycles a conversion closes the loop.
 ## 1. Results
 
 The figures below come from the sign-off run `signoff run signoff/brasa.toml`
-that `.ci/run` made in a fresh clone on 2026-12-25 (commit 655ce2a, run E
+that `.ci/run` made in a fresh clone on 2026-12-26 (commit 9f58b07, run F
 in the datasheet). The DAC unit array is simulated from its extracted
 layout (capacitance only), every other block from its schematic, and the
 controller runs in Icarus through d_cosim, except in the power bench,
 where it runs at transistor level from the flow's final netlist in kit
-cells (design note 1.10). The
+cells (design note 1.10), and in the controller bench. The
 converter benches run at reltol 1e-4, where the
 convergence row shows that tenfold tighter settings leave the codes
 unchanged. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
@@ -43,12 +43,12 @@ the project's own.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Unit capacitor of the DAC array, extracted | at most 10 fF | 7.82 fF | 9.47 fF | 6.39 fF | met |
-| Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.004 LSB | | | met |
-| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.004 LSB | 0.005 LSB | 0.005 LSB | met |
+| Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.008 LSB | | | met |
+| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 0.008 LSB | 0.008 LSB | met |
 | Gain error, two outermost codes (reported) | none | 5.07 % | 4.23 % | 6.05 % | reported |
-| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.55 to 0.16 LSB | | | met |
-| Offset before trim, same samples (reported) | none | -0.55 to 3.26 LSB | | | reported |
-| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.63 to 0.62 LSB | | | met |
+| Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.53 to 0.16 LSB | | | met |
+| Offset before trim, same samples (reported) | none | -0.53 to 3.25 LSB | | | reported |
+| Offset at -40 C and 125 C after the 27 C trim | within 5 LSB | -0.59 to 0.59 LSB | | | met |
 | Comparator offset, mean and 3 sigma, 20 samples, over the trim half-span | within 1 | -0.40 to 0.33 | | | met |
 | Full-scale step error at the end of track | at most 0.5 LSB | | 0.092 LSB | | met |
 | Least switch gate-source voltage, share of VDD | at least 0.85 | 0.909 | 0.899 | 0.912 | met |
@@ -63,11 +63,13 @@ the project's own.
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 47.30 ns | | | met (no corner) |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.075 ns | | | met (no corner) |
 | Strobe gate enable after CLK at the gate, same edge, slow and fast Liberty, 5 % derate | at least 0 ns | 0.336 ns | | | met (no corner) |
+| Flow's controller netlist on transistors against the RTL, mismatched samples of 1856 | 0 | | 0 | 0 | met |
+| Least strobe-enable margin against the clock at its gate, on transistors | at least 0 ns | | 0.572 ns | 0.283 ns | met |
 | Narrowest of codes 510 to 513 on transistors, transitions to 1/16 LSB | at least 0.5 LSB | 0.922 LSB | 0.922 LSB | 0.906 LSB | met |
 | Largest code-width difference, codes 510 to 513, model against transistors | at most 0.25 LSB | 0.031 LSB | 0.031 LSB | 0.031 LSB | met |
 | Codes around the midscale transition that move at tenfold tighter settings | none | 0 | 0 | 0 | met |
-| Larger trip-point shift after a high or low MSB move (decision_bias circuit) | at most 0.25 LSB | 0.042 LSB | 0.031 LSB | 0.054 LSB | met |
-| VREF's mean lift over the comparator's integration window (system bench) | at most 0.59 mV | 0.10 mV | 0.04 mV | 0.18 mV | met |
+| Larger trip-point shift after a high or low MSB move (decision_bias circuit, system bench) | at most 0.25 LSB | 0.042 LSB | 0.031 LSB | 0.054 LSB | met |
+| VREF's mean lift over the comparator's integration window (reference bench) | at most 0.59 mV | 0.10 mV | 0.04 mV | 0.18 mV | met |
 | Droop of the held difference over a conversion, inputs at -0.1 and 1.3 V | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.081 LSB | met |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 28.1 ns | 75.1 ns | 19.6 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
@@ -114,6 +116,17 @@ gates after the rising CLK edge at each gate, less the hold uncertainty,
 and the enable settles at least 355 ns ahead of the falling edge (design
 note 1.7).
 
+The kit's Liberty stops at 100 C and at 1.60 and 1.95 V, so the two
+controller rows on transistors cover the specification's extremes. The
+controller bench runs the flow's final netlist in the kit's cell netlists
+(no extracted wiring), which OpenROAD's `write_cdl` writes, alone with its
+clock buffer and the core's loads, through reset and two conversions, and
+compares all 32 output bits with the RTL in Icarus in both halves of every
+cycle. It also times each strobe gate's enable against the clock at that
+gate. `make controller-corners` runs it at ss, 1.62 V, 125 C and at ff,
+1.98 V, -40 C, where it gave 0 mismatches and least margins of 0.528 and
+0.256 ns on 2026-12-26 (design note 1.13).
+
 At ff_hot the telemetry error was set by a step of about 2 LSB across
 midscale until VREF was decoupled inside the macro (0.998 LSB in run C,
 0.005 LSB here): the comparator's kick lifted VREF and the drivers carried
@@ -130,7 +143,15 @@ about 2 % to about 5 % with the shields that balance the array's weights,
 which add capacitance from the top plates to VSS (design note 3.6).
 
 Rows that are not met, and parts that are not built yet, are listed with
-their figures in `signoff/pending`, which CI prints. The design notes in
+their figures in `signoff/pending`, which CI prints. Two items stand open.
+The oxide row, a specification row, is missed by up to 3.9 % of VDD for
+tens of picoseconds, after three recorded attempts (design note 4.18),
+and the same figure is over 1.0 at the crossings of `make crossings`. CI
+took 2133 s in run F against the 30 minutes that it aims at, with every
+run under half its time-out, because its runs add up to 13046 s (design
+note 1.12). A release check, `signoff run --release` on both
+configurations, is recorded in design note 1.15: the converter fails it
+on the oxide row alone, and the array passes. The design notes in
 `doc/design_notes.rst` keep every failure met so far, and
 `doc/design_review.rst` the review findings with the test that covers
 each.
@@ -185,6 +206,8 @@ recorded in the design notes, as shown in the following table.
 | `make widths-quarter` | widths bench at codes 255, 256, 767 and 768 on transistors and on the model, three corners | design note 2.10 |
 | `make layout-image` | picture of the array from its GDS | `doc/brasa_cdac_array.png` |
 | `make power-tight` | whole-macro power bench at tenfold tighter reltol and maximum step | design note 1.10 |
+| `make controller-corners` | controller bench at ss, 1.62 V, 125 C and at ff, 1.98 V, -40 C | design note 1.13 |
+| `make controller-tight` | controller bench at ss_cold at tenfold tighter reltol and maximum step | design note 1.13 |
 | `make datasheet-plots` | plots of a sign-off run for the datasheet, the model plots included | `doc/datasheet.rst` |
 | `make model-plots` | the model's INL, DNL and spectrum from the system bench folders at three corners, with a ramp of 66561 conversions on the model at each | `doc/datasheet.rst`, section 5.1 |
 
