@@ -627,6 +627,23 @@ of commit 921f985, 797 s of one core), against 5.12399 uW in CI run E
 from the old script's netlist, so the figure moved by less than 1e-5 of
 itself.
 
+1.15 Release check
+------------------
+
+``signoff run --release`` applies the release bars, under which an open
+item fails. It was run on both configurations on 2026-12-26 in the clone
+of CI run F (commit 9f58b07), after that run. The converter's run ended
+SIGNOFF FAIL, with 36 of its 37 rows passed and its four planted faults
+caught (252 s). The one failed row is ``oxide_stress``, at 1.039 of VDD at
+ss_cold, 1.020 at tt and 1.015 at ff_hot against 1.0. Its pending row
+names the three recorded attempts of note 4.18, but the row is one of the
+locked specification rows, so the project cannot give it the
+``out_of_reach`` record that would let it stand at a release, and a
+release is not cut while it fails. The array's run ended SIGNOFF PASS (DRC,
+LVS, extraction, its two rows and its planted layout fault). The pending
+items ``oxide_crossings`` and ``ci_time`` are the project's own, and the
+release bars do not judge them.
+
 2. Comparator
 =============
 

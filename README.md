@@ -151,7 +151,8 @@ took 2133 s in run F against the 30 minutes that it aims at, with every
 run under half its time-out, because its runs add up to 13046 s (design
 note 1.12). A release check, `signoff run --release` on both
 configurations, is recorded in design note 1.15: the converter fails it
-on the oxide row alone, and the array passes. The design notes in
+on the oxide row alone, because a locked row cannot carry the out-of-reach
+record that would let it stand at a release, and the array passes. The design notes in
 `doc/design_notes.rst` keep every failure met so far, and
 `doc/design_review.rst` the review findings with the test that covers
 each.
