@@ -114,8 +114,8 @@ module brasa_tester (
     return units - (distance * UNITS_PER_LSB * 9) / 8 - (distance > 0 ? 1 : -1) * UNITS_PER_LSB / 2;
   endfunction
 
-  // A conversion that the caller has already made (known) bounds the
-  // transition and sets the first step, so it is not made again.
+  // A conversion that the caller has already made (known) takes the first
+  // pass of the bracketing loop in place of a new one.
   task automatic find_transition(input string phase, input int target, input int guess,
                                  input int resolution, output int low, output int high,
                                  input int half_step = 0, input bit known = 0,
@@ -128,21 +128,11 @@ module brasa_tester (
     bit have_high;
     have_low  = 0;
     have_high = 0;
-    units     = guess;
-    if (known) begin
-      if (known_code >= target) begin
-        high      = known_units;
-        code_high = known_code;
-        have_high = 1;
-      end else begin
-        low      = known_units;
-        code_low = known_code;
-        have_low = 1;
-      end
-      units = next_input(known_units, known_code, target, half_step);
-    end
-    for (int step = 0; step < 16 && !(have_low && have_high); step++) begin
-      convert(phase, units, code);
+    units     = known ? known_units : guess;
+    code      = known_code;
+    for (int step = 0; step < 16 + known && !(have_low && have_high); step++) begin
+      if (step > 0 || !known)
+        convert(phase, units, code);
       if (code >= target) begin
         high      = units;
         code_high = code;
