@@ -95,9 +95,9 @@ save v(xcore.topp) v(xcore.topn) v(cmp) v(vdd)
 * Search 0 is the first evaluation, the MSB decision, and its runs stop
 * just after it; searches 1 and -1 are the second evaluation in the high
 * and low states. Each brackets 0.375 LSB either side of its ideal
-* transition and halves the bracket five times, to 0.023 LSB. At the
-* corners the trip points lie within 0.15 LSB of the ideal ones, and a
-* bracket that misses stops the run. The search keeps its numbers in variables,
+* transition and halves the bracket five times, to 0.023 LSB, which gave
+* the figures of the earlier 1.5 LSB brackets at tt and ff_hot. A bracket
+* that misses stops the run. The search keeps its numbers in variables,
 * because vectors live in the plot of the run that made them. Reset puts
 * reltol back to its default, at which a step can cross the start of
 * regeneration, so it is set again after each. The shifts are a tenth of
