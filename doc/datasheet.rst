@@ -106,7 +106,12 @@ The macro pins are listed in the following table.
    * - VINP, VINN
      - analog in
      - differential input of up to 1.2 V on each pin about a common mode
-       of 0.5 to 0.7 V, so each pin spans -0.1 to 1.3 V
+       of 0.5 to 0.7 V, so each pin spans -0.1 to 1.3 V. The codes reach
+       1023 and 0 at about plus and minus 1.14, 1.15 and 1.13 V
+       differential at tt, ss_cold and ff_hot, which is 1.2 V / (1 + gain
+       error) at the gain errors of run F (section 5). The figures hold
+       for a source of at most 5 kOhm a pin. A higher source resistance
+       leaves a full-scale step unsettled at the end of track
    * - CLK
      - in
      - 1.4 MHz conversion clock, 14 cycles a conversion
@@ -219,7 +224,8 @@ for the others. An empty cell is a corner at which the row is not run.
      - ff_hot
      - Mark
      - Status
-   * - Telemetry error after trim, 8 DC inputs
+   * - Telemetry error after trim, 8 DC inputs on the converter's own
+       code centres, so without quantisation (below the table)
      - at most 3 LSB, 1 LSB at tt
      - 0.008 LSB
      - 0.008 LSB
@@ -233,7 +239,8 @@ for the others. An empty cell is a corner at which the row is not run.
      - 6.05 %
      - S+X
      - reported
-   * - Telemetry error at 0.5 V and 0.7 V input common mode
+   * - Telemetry error at 0.5 V and 0.7 V input common mode, the same
+       code centres
      - at most 1 LSB
      - 0.008, 0.008 LSB
      -
@@ -312,8 +319,9 @@ for the others. An empty cell is a corner at which the row is not run.
      -
      - S+X
      - met
-   * - Droop of the held difference over one conversion, inputs at
-       -0.1 and 1.3 V
+   * - Droop of the held difference over one conversion's compare
+       cycles, DAC held at reset so that the top plates stay at the
+       inputs, inputs at -0.1 and 1.3 V
      - at most 0.25 LSB
      - 0.002 LSB
      - 0.002 LSB
@@ -408,13 +416,25 @@ for the others. An empty cell is a corner at which the row is not run.
      - 59.6 dB
      - M
      - met
-   * - Model against transistors, 8 telemetry inputs
+   * - Model against transistors, the 8 telemetry inputs on the
+       transistors' own code centres, so without quantisation
      - within 1 LSB
      - 0 LSB
      -
      -
      - M and S+X
      - met
+
+The test procedure places the eight telemetry inputs after trim on the
+centres of codes 40, 175, 309, 444, 579, 714, 848 and 983, found on the
+converter itself, the outermost two at about plus and minus 1.05 V at
+the gain errors above. Each code then lands on its target, so the
+telemetry and agreement figures leave out the quantisation error of up to
+0.5 LSB that any other input adds. In a conversion at ff_hot with a pin
+at -0.1 V the DAC moves the top plates to the common mode, the off
+sampling switch of that pin leaks, and the droop fails the row's
+0.25 LSB. Such an input puts at least 1.2 V across the pins, beyond the
+range of the codes (section 3).
 
 The model's rows come from the system, agreement and widths benches of
 run F. The model takes its weights, parasitic, offset, trim step, track

@@ -1665,10 +1665,11 @@ where the row is not held.
 With the front-end benches loaded as the core loads the top plates (the
 comparator and the 15 fF wire estimate) and driven over the whole input
 range that the datasheet allows, -0.1 to 1.3 V on each plate, the sampling
-bench's droop of the held difference over one conversion's compare cycles
-was 0.755 LSB at ff_hot, against the 0.25 LSB of the project row
-``sampling_droop`` (``signoff sim signoff/brasa.toml sampling --corner
-ff_hot`` on 2026-12-25); at tt and ss_cold it was 0.006 and 0.001 LSB.
+bench's droop of the held difference over one conversion's compare cycles,
+with every DAC driver held at reset, was 0.755 LSB at ff_hot, against the
+0.25 LSB of the project row ``sampling_droop`` (``signoff sim
+signoff/brasa.toml sampling --corner ff_hot`` on 2026-12-25); at tt and
+ss_cold it was 0.006 and 0.001 LSB.
 
 Cause. A plate held at -0.1 V is the source of every NMOS on it, so the
 equaliser (W = 2, L = 1), whose gate is at 0 V in hold, conducts at VGS =
@@ -1736,9 +1737,13 @@ needed. With it, the oxide figure is 1.0012 at ff_hot, 1.0059 at tt and
 1.0327 at ss_cold, set by the stiff front end's MP10 and MN5 at the start
 of the first track with its inputs at 1.3 and -0.1 V; the droop and the
 sampling errors are unchanged (0.111, 0.003 and 0.001 LSB of droop; 0.339,
-0.231 and 0.157 LSB of error at ff_hot, tt and ss_cold). Before the
-benches spanned -0.1 to 1.3 V the oxide figure was 1.0006, 1.0014 and
-1.0015 (note 4.11); the oxide row stays on the pending list.
+0.231 and 0.157 LSB of error at ff_hot, tt and ss_cold). These droops
+hold with the DAC at reset, as the sampling bench keeps it. In a
+conversion the top plates move to the common mode, and at ff_hot the off
+switch of a pin at -0.1 V still leaks past the row's 0.25 LSB (datasheet
+section 5). Before the benches spanned -0.1 to 1.3 V the oxide figure was
+1.0006, 1.0014 and 1.0015 (note 4.11); the oxide row stays on the pending
+list.
 
 4.18 Oxide stress device by device
 ----------------------------------

@@ -328,15 +328,19 @@ The findings and their covers are listed in the following table.
      - The sampling and frontend benches left the comparator input and the
        wire estimate off the top plates and spanned 0 to 1.2 V on each
        input, not the -0.1 to 1.3 V that the datasheet allows. Over the
-       whole range the held difference drooped 0.76 LSB over a conversion
-       at ff_hot through the equaliser.
+       whole range, with the DAC held at reset, the held difference
+       drooped 0.76 LSB over a conversion at ff_hot through the
+       equaliser.
      - serious
      - Both benches load the plates as the core does and span -0.1 to
        1.3 V; a W = 0.42, L = 8 equaliser whose gate rises only to VDD less
        a threshold, and two-finger sampling switches with the top plate on
        the middle drain (design notes 4.16 and 4.17).
-     - Project row ``sampling_droop`` (0.25 LSB) at every corner; the
-       oxide row, still on the pending list, at the new range.
+     - Project row ``sampling_droop`` (0.25 LSB) at every corner with
+       the DAC held at reset, and the oxide row, still on the pending
+       list, at the new range. In a conversion at ff_hot the off switch
+       of a pin at -0.1 V still leaks past the droop row's limit
+       (datasheet section 5).
    * - F5
      - The datasheet did not say that RST_N clears DOUT and DONE at once,
        and rows C2 and C4 were still marked pending though both were

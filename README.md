@@ -43,8 +43,8 @@ the project's own.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Unit capacitor of the DAC array, extracted | at most 10 fF | 7.82 fF | 9.47 fF | 6.39 fF | met |
-| Telemetry error at typical, 8 inputs, after trim | at most 1 LSB | 0.008 LSB | | | met |
-| Telemetry error, 8 inputs, after trim | at most 3 LSB | 0.008 LSB | 0.008 LSB | 0.008 LSB | met |
+| Telemetry error at typical, after trim, 8 inputs on the converter's own code centres, which leave out the quantisation error of up to 0.5 LSB that any other input adds | at most 1 LSB | 0.008 LSB | | | met |
+| Telemetry error, after trim, the same 8 code centres | at most 3 LSB | 0.008 LSB | 0.008 LSB | 0.008 LSB | met |
 | Gain error, two outermost codes (reported) | none | 5.07 % | 4.23 % | 6.05 % | reported |
 | Offset after trim, 3 mismatch samples, 27 C | within 1 LSB | -0.53 to 0.16 LSB | | | met |
 | Offset before trim, same samples (reported) | none | -0.53 to 3.25 LSB | | | reported |
@@ -56,7 +56,7 @@ the project's own.
 | First conversion after power-up against settled code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | Supply and reference power at 100 kS/s, controller on transistors | at most 12 uW (6 uW stretch) | 5.12 uW | | | met, stretch met |
 | Model SNDR, 10 kHz at -1 dBFS, 4096 points (model) | at least 56 dB (59 dB stretch) | 60.0 dB | 60.5 dB | 59.6 dB | met, stretch met |
-| Model against transistors, 8 telemetry inputs | at most 1 LSB | 0 LSB | | | met |
+| Model against transistors, the 8 telemetry inputs on the transistors' own code centres, so without quantisation | at most 1 LSB | 0 LSB | | | met |
 | Controller bench around the ideal model, failed checks | 0 | 0 | | | met (no corner) |
 | Unknown outputs in the reset test | 0 | 0 | | | met (no corner) |
 | Detailed-route violations of the controller | 0 | 0 | | | met (no corner) |
@@ -70,7 +70,7 @@ the project's own.
 | Codes around the midscale transition that move at tenfold tighter settings | none | 0 | 0 | 0 | met |
 | Larger trip-point shift after a high or low MSB move (decision_bias circuit, system bench) | at most 0.25 LSB | 0.042 LSB | 0.031 LSB | 0.054 LSB | met |
 | VREF's mean lift over the comparator's integration window (reference bench) | at most 0.59 mV | 0.10 mV | 0.04 mV | 0.18 mV | met |
-| Droop of the held difference over a conversion, inputs at -0.1 and 1.3 V | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.081 LSB | met |
+| Droop of the held difference over a conversion's compare cycles, DAC held at reset so that the top plates stay at the inputs, inputs at -0.1 and 1.3 V | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.081 LSB | met |
 | Comparator decision, 0.1 LSB at 0.7 V common mode | at most 100 ns | 28.1 ns | 75.1 ns | 19.6 ns | met |
 | CMP held through the reset phase | held | held | held | held | met |
 | Mean trim step | 0.55 to 0.85 LSB | 0.73 LSB | | | met (held at tt only) |
@@ -79,7 +79,7 @@ the project's own.
 | Trip-point shift, TRIM = 01111 (lower) | at least 1 LSB | 10.9 LSB | 5.2 LSB | 17.8 LSB | met |
 | Trip point after a forced high less after a forced low decision | within 0.1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | met |
 | Codes 48 LSB beyond full scale | 1023 and 0 | yes | yes | yes | met |
-| Telemetry error at 0.5 V and 0.7 V input common mode | at most 1 LSB | 0.008 and 0.008 LSB | | | met |
+| Telemetry error at 0.5 V and 0.7 V input common mode, the same 8 code centres | at most 1 LSB | 0.008 and 0.008 LSB | | | met |
 | Worst weight error of a switched capacitor, extracted array | at most 0.02 LSB | 0.011 LSB | 0.009 LSB | 0.013 LSB | met |
 
 The two model rows come from the system and agreement benches of the same
