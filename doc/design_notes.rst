@@ -1738,12 +1738,10 @@ needed. With it, the oxide figure is 1.0012 at ff_hot, 1.0059 at tt and
 of the first track with its inputs at 1.3 and -0.1 V; the droop and the
 sampling errors are unchanged (0.111, 0.003 and 0.001 LSB of droop; 0.339,
 0.231 and 0.157 LSB of error at ff_hot, tt and ss_cold). These droops
-hold with the DAC at reset, as the sampling bench keeps it. In a
-conversion the top plates move to the common mode, and at ff_hot the off
-switch of a pin at -0.1 V still leaks past the row's 0.25 LSB (datasheet
-section 5). Before the benches spanned -0.1 to 1.3 V the oxide figure was
-1.0006, 1.0014 and 1.0015 (note 4.11); the oxide row stays on the pending
-list.
+hold with the DAC at reset, as the sampling bench keeps it, and not in a
+conversion (datasheet section 5). Before the benches spanned -0.1 to 1.3 V
+the oxide figure was 1.0006, 1.0014 and 1.0015 (note 4.11); the oxide row
+stays on the pending list.
 
 4.18 Oxide stress device by device
 ----------------------------------

@@ -337,10 +337,9 @@ The findings and their covers are listed in the following table.
        a threshold, and two-finger sampling switches with the top plate on
        the middle drain (design notes 4.16 and 4.17).
      - Project row ``sampling_droop`` (0.25 LSB) at every corner with
-       the DAC held at reset, and the oxide row, still on the pending
-       list, at the new range. In a conversion at ff_hot the off switch
-       of a pin at -0.1 V still leaks past the droop row's limit
-       (datasheet section 5).
+       the DAC held at reset, which leaves the leak in a conversion open
+       (datasheet section 5), and the oxide row, still on the pending
+       list, at the new range.
    * - F5
      - The datasheet did not say that RST_N clears DOUT and DONE at once,
        and rows C2 and C4 were still marked pending though both were
